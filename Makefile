@@ -1,0 +1,35 @@
+# ashcap build, main run and tests
+
+BUILD := build
+CONFIG := signoff/ashcap.toml
+LOOP_RUN := $(BUILD)/signoff/ashcap.sim.loop/spec/loop/tt
+
+.PHONY: all cosim loop test clean
+
+all: cosim
+
+# calibration logic for ngspice's d_cosim
+cosim: $(BUILD)/cosim/sar_calibration.vvp
+
+$(BUILD)/cosim/sar_calibration.vvp: rtl/sar_calibration.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+# main job: the typical 400-cycle run and its plot
+loop: cosim
+	signoff sim $(CONFIG) loop --corner tt | tee $(BUILD)/loop_tt.log
+	gnuplot -e "datafile='$(LOOP_RUN)/loop_cycles.txt'; pngfile='$(BUILD)/loop_tt.png'" scripts/loop_plot.gp
+	@echo "plot: $(BUILD)/loop_tt.png"
+
+# the test command: sign-off of every configuration, then the open items
+test: cosim
+	@status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=$$?; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)

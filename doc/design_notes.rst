@@ -1,0 +1,124 @@
+Design notes
+============
+
+Each entry is a failure met while building ashcap, with its cause and the fix.
+Runs named here are ``signoff sim signoff/ashcap.toml BENCH --corner CORNER``
+unless another command is given.
+
+Calibration logic saw two clock edges per phase-1 edge
+------------------------------------------------------
+
+In the first d_cosim run the search finished after 49 cycles instead of 60.
+The input adc_bridge had in_low = 0.4 V and in_high = 0.8 V, and it gives X
+while phi1 is between them, so Icarus saw 0, X, 1 on every rising edge and the
+logic counted two positive edges. The bridge now has one threshold at vdd/2,
+and the search finishes 60 cycles after pgood as intended (checked with a
+stand-alone ngspice deck driving the bridge from a 150 kHz pulse).
+
+Sensor operating point
+----------------------
+
+The first sensor model integrated position and velocity on capacitors with
+no DC path and needed ``.ic`` on both states. The whole-axis transient then
+stopped at 3 ns with "timestep too small". The mechanics are now the
+electrical analogue (mass as a capacitor, damper as a resistor, spring as an
+inductor whose current gives the displacement), so the operating point is the
+static displacement itself and no ``.ic`` is needed. A 2 g bench with a
+quarter-period pulse at 0.886 V holds the mass within 0.1 nm of centre, as the
+full-scale force balance predicts.
+
+Comparisons in ngspice control blocks
+-------------------------------------
+
+``let bits[k] = v > 0.5`` redirected the output of ``let`` to a file named
+``0.5`` and stored the voltage itself. Control blocks use ``gt`` and ``lt``.
+
+Wide single fingers in the kit model
+------------------------------------
+
+A 72 um single-finger NMOS carried 0.16 uA where 60 uA was expected, and a
+32 um single-finger PMOS mirror gave 5.5 uA instead of about 18 uA. The kit
+model's current per micrometre falls for very wide fingers. Every device now
+uses fingers of a few micrometres with the junction areas of the kit's
+multi-finger layout, and mirror ratios are set by the finger count at one
+finger width.
+
+Charge-integrator OTA gain
+--------------------------
+
+The first folded cascode had 42 dB of gain, because the 0.35 V output common
+mode leaves the NMOS stack little voltage and the kit's NMOS has an Early
+voltage of only 1 to 2 V at short length. Long current sinks on a fixed bias,
+the CMFB moved to the top PMOS sources and a replica bias for the NMOS
+cascodes bring it to about 48 dB, a gain error of 2 to 5% that the loop and
+the calibration both absorb.
+
+v moved in phase 4 at fast_hot
+------------------------------
+
+The electrode switch between stator and summing node leaked 1.5 nA at 85 C
+while its stator sat at vss in phase 4, and v drifted 5 mV while it was
+supposed to hold. The stators are now cut from the electrode nodes in phase 4
+by their own switches and the electrode nodes are held at vrl, so the change
+of v from the end of phase 3 to the end of phase 4 is under 0.1 mV
+(``cint_settle``, dv34_mv, all three corners).
+
+Settling with the loop integrator as load
+-----------------------------------------
+
+With the loop integrator as the real load, the charge integrator first settled
+in 535 to 680 ns. The integrator's summing node jumps by 45 to 55 mV at the
+sense step and recovers slowly, and v follows that tail. A larger cint_ota tail
+(60 to 90 uA) and CDS capacitor (1 to 1.5 pF) brought tt to 462 ns. At
+slow_cold the bias current drops to about 6 uA and settling is still 618 ns;
+that row stays open.
+
+Switch resistance at slow_cold
+------------------------------
+
+The CDS switches measured 6 kOhm at 0.47 V and the vrh switches 2.1 kOhm at
+slow_cold, over the 2 kOhm budget. Both were widened; every switch is now at
+or under 1.6 kOhm at the level it passes.
+
+AC operating points of switched-capacitor benches
+-------------------------------------------------
+
+The AC benches of the charge integrator failed their operating point because
+the CMFB, trim and integrator nodes float in any static phase. The benches
+give those nodes a DC path with 1 kH chokes, a common-mode servo and 1 GOhm
+shunts, and hold the trim and CMFB sample capacitors in a phase that connects
+them.
+
+Beta-multiplier mirror ratio and start-up
+-----------------------------------------
+
+The ib_cint output came out 5.4 times the core current instead of 4, because
+the NMOS in weak inversion has a large output conductance. A 2/8 um NMOS at
+higher overdrive brings the ratio within 3%. At slow_cold the start-up device
+stayed on because its small sense transistor could not beat the pull-up at
+-40 C; the sense device is now a copy of the core NMOS and the pull-up is
+0.2 uA. Without the start-up device the bias rests at 18 pA on a 1 ms ramp at
+slow_cold, so it is needed.
+
+Trim array
+----------
+
+With a 2.06 um bridge capacitor every eighth code stepped 1.055 LSB, because
+of the 1.3 fF of wiring on the bridge node; 2.07 um brings every step within
+0.995 to 1.001 LSB at tt. The 0.5 um sign switches let 30 pA of gate
+tunnelling into the summing nodes at fast_hot, so they are 0.3 um wide. The
+first trim bench integrated the holding current after the run, which does not
+follow the solver's own steps and showed steps of 0.37 to 1.49 LSB. It now
+copies the holding current onto a 1 pF meter capacitor, which counts the
+charge exactly.
+
+Solver stops on phase-4 edges
+-----------------------------
+
+Whole-axis transients stopped with "timestep too small" 1 to 3 ns into a
+phase-4 edge, at different cycles for different options, with gear and with
+trapezoidal integration. The reported trouble nodes were the inner nodes of
+the kit's delay cells that made p4d. Those cells are replaced by four loaded
+inverters, and the benches run with ``rshunt`` (1e12 ohm from every node to
+ground, 0.7 pA at 0.7 V) because capacitor plates float in phases 3 and 4, and
+``chgtol=1e-16``.
