@@ -17,6 +17,7 @@ $(BUILD)/cosim/sar_calibration.vvp: rtl/sar_calibration.sv
 
 # main job: the typical 400-cycle run and its plot
 loop: cosim
+	sh scripts/install_packages.sh
 	signoff sim $(CONFIG) loop --corner tt | tee $(BUILD)/loop_tt.log
 	gnuplot -e "datafile='$(LOOP_RUN)/loop_cycles.txt'; pngfile='$(BUILD)/loop_tt.png'" scripts/loop_plot.gp
 	@echo "plot: $(BUILD)/loop_tt.png"

@@ -122,3 +122,34 @@ the kit's delay cells that made p4d. Those cells are replaced by four loaded
 inverters, and the benches run with ``rshunt`` (1e12 ohm from every node to
 ground, 0.7 pA at 0.7 V) because capacitor plates float in phases 3 and 4, and
 ``chgtol=1e-16``.
+
+Miller OTA headroom and start-up
+--------------------------------
+
+A 48 um single-finger PMOS needed about 0.2 V more source-gate voltage than
+the same width in eight fingers, so the Miller OTA's input pair went into
+triode at slow_cold and its gain fell to 31 to 52 dB. Fingers of 5 um or less
+and an input pair near W/L = 1 give 62 to 63 dB. With unity feedback at
+slow_cold the operating point also had both outputs at 0 V and the whole OTA
+off; 0.1 uA bleeders on the first-stage outputs prevent that state. The CMFB
+reference halves drained straight to vdd and left the output common mode 30
+to 47 mV high; a diode on the reference side and 3 uA tails fix it.
+
+Loop-integrator clamp leakage
+-----------------------------
+
+A cross-gated short NMOS clamp leaked 67 pA at 50 mV of y at fast_hot, so the
+integrator lost 3.5% of its state every cycle, more than ki itself. The clamp
+is now two long, narrow PMOS devices, which conduct 4 pA there in normal
+operation (``int_loop``, clamp_pa).
+
+Comparator in the simulator
+---------------------------
+
+At the default reltol the latch sat on its balanced point in ngspice and gave
+bits of 0.1 to 0.6 V even for 1 to 5 mV inputs. The comparator bench runs at
+reltol = 1e-4, where every input down to 0.01 mV gives a full-rail bit. The
+loop bench samples the bit against vdd/2 in phase 4, after the output latch
+has settled. A skewed output latch added a 0.7 to 1 mV offset and was
+reverted, and a diode-to-cross-coupled ratio of 0.7 in the preamplifier gave
+a gain of only 9, now 0.85 for a gain of 11.6 to 12.8 with no hysteresis.
