@@ -42,7 +42,8 @@ Faults found in the plan
      - blocks typ_mean
      - Cd is cross-coupled.
      - ``int_loop`` prints kp, a and ki with their signs from a known input
-       sequence: +1.995, +0.852, +0.0204 at tt. ``loop`` typ_mean.
+       sequence: +1.995, +0.852, +0.0204 at tt. ``loop`` typ_mean, 0.242 at
+       tt.
    * - R4
      - d_cosim had no phase-1 input, so the search never ran in transistor
        runs.
@@ -67,8 +68,10 @@ Faults found in the plan
      - Settling ignored the loop integrator's load on the charge integrator.
      - blocks ota_settle
      - Ci = 0.25 pF, Cp = 0.5 pF, GBW of 40 MHz or more.
-     - ``cint_settle`` with the loop integrator and trim array as load:
-       459 ns at tt, 301 ns at fast_hot, 618 ns at slow_cold (open).
+     - ``cint_settle`` with the loop integrator, comparator and trim array as
+       load: 306 ns at fast_hot, 621 ns at slow_cold (open). At tt the deck
+       stops at its operating point in the sign-off run (open); a block run
+       earlier in development gave 459 ns.
    * - R8
      - The input common modes left no headroom for the tails at slow_cold.
      - degrades ota_settle and ota_pm
@@ -80,8 +83,9 @@ Faults found in the plan
      - The trim plates fell to vss in phase 4 and moved v while it was held.
      - blocks offset_trim
      - Cx and the trim array move only between vrl and vrh in phases 1 and 2.
-     - ``cint_settle`` prints dv34_mv at full trim code: 0.018, 0.026 and
-       0.094 mV at tt, slow_cold and fast_hot.
+     - ``cint_settle`` prints dv34_mv at full trim code: 0.024 and 0.094 mV
+       at slow_cold and fast_hot in the sign-off run, 0.018 mV at tt in a
+       block run earlier in development.
    * - R10
      - After a 6 g, 2 ms shock the integral winds up and the output stays at
        full scale for about 1.8 ms.

@@ -46,7 +46,7 @@ BENCH --corner CORNER`, which runs the same decks. The corners are tt (1.2 V,
 | power at 1.2 V, 27 C | ≤ 0.7 mW | 0.264 mW | | | schematic, `loop` |
 | cal_done after pgood | ≤ 64 cycles (model row) | 60 | 60 | 60 | schematic, `loop` |
 | ota_pm, charge-integrator OTA in its CDS network | ≥ 55 deg | 93.7 | 93.1 | 95.7 | schematic, `cint_loop` |
-| ota_settle, to 0.1% after the sense step | ≤ 500 ns | bench stops at its operating point (open); 459 in an earlier block run | 621 (unmet) | 306 | schematic, `cint_settle` |
+| ota_settle, to 0.1% after the sense step | ≤ 500 ns | bench stops at its operating point (open); 459 in a block run earlier in development | 621 (unmet) | 306 | schematic, `cint_settle` |
 | noise, 0 to 500 Hz, estimate from .noise with fold-over | ≤ 1.0 uV/rtHz | 0.63 | 0.55 | 0.68 | schematic, `cint_noise` |
 | int_pm, loop-integrator OTA in its SC network | ≥ 55 deg | 71.0, but the deck's transient part stops (open) | 72.5 | 70.3 | schematic, `int_loop` |
 | bias_start, 1 us and 1 ms supply ramps | ≤ 20 us | 0.75, 0 | 0.89, 0 | 0.68, 0 | schematic, `bias_start` |
@@ -54,18 +54,21 @@ BENCH --corner CORNER`, which runs the same decks. The corners are tt (1.2 V,
 | offset_trim, offset_before, cal_cycles, model_agree, ntf_match | see the specification | not built | | | model |
 | sar_bench, sar_reset, sar_setup, sar_hold, sar_route | see the specification | not built | | | logic |
 
-Other block figures from the same benches (schematic):
+Other block figures (schematic). Those of `int_loop`, `cint_loop` and
+`cint_settle` come from the same sign-off run; `trim_steps` and `comparator`
+judge no row, so `signoff run` does not run them, and their figures come from
+`signoff sim` on the same files.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| loop coefficients kp, a, ki (`int_loop`) | +1.995, +0.852, +0.0204 | +1.995, +0.852, +0.0203 | +1.994, +0.852, +0.0207 |
+| loop coefficients kp, a, ki (`int_loop`) | +1.995, +0.852, +0.0204 | +1.995, +0.852, +0.0203 | +1.994, +0.852, +0.0206 |
 | calibration gain over six cycles (`int_loop`) | 22.0 | 22.0 | 22.0 |
 | trim LSB and range (`trim_steps`) | 0.821 fF, ±104.3 fF | 0.899 fF, ±114.2 fF | 0.743 fF, ±94.4 fF |
 | trim steps, least and greatest (`trim_steps`) | 0.995, 1.001 LSB | 0.965, 1.001 LSB | 0.999, 1.000 LSB |
 | comparator decision time for 1 mV (`comparator`) | 0.3 ns | 0.4 ns | 0.2 ns |
 | charge-integrator OTA tail margin (`cint_loop`) | 276 mV | 141 mV | 414 mV |
 | Miller OTA tail margin (`int_loop`) | 230 mV | 204 mV | 257 mV |
-| change of v over phase 4 at full trim (`cint_settle`) | 0.018 mV | 0.026 mV | 0.094 mV |
+| change of v over phase 4 at full trim (`cint_settle`) | bench stops (open) | 0.024 mV | 0.094 mV |
 | bias current into the Miller OTA (`bias_start`) | 10.0 uA | 6.1 uA | 15.5 uA |
 
 ![typical loop run](doc/loop_tt.png)
@@ -73,7 +76,9 @@ Other block figures from the same benches (schematic):
 The plot shows the typical run: the eight calibration trials (cycles 3 to
 59, v stepping through the trim bits while y integrates each trial), the
 capture of the displaced mass after cal_done, and the 32-cycle mean of the
-bitstream settling at 0.25. It was drawn by `make loop` from the same deck.
+bitstream settling near 0.25. It was drawn with `scripts/loop_plot.gp` from
+the tt loop run of the sign-off run above; `make loop` draws the same plot
+into `build/`.
 
 The typical loop run takes about 40 minutes of CPU on one thread (306
 transistors, 6 s a cycle with trapezoidal integration), and a 20-cycle run
