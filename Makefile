@@ -4,7 +4,7 @@ BUILD := build
 CONFIG := signoff/ashcap.toml
 LOOP_RUN := $(BUILD)/signoff/ashcap.sim.loop/spec/loop/tt
 
-.PHONY: all cosim loop test clean
+.PHONY: all cosim loop test crossed cal-sweep clean
 
 all: cosim
 
@@ -31,6 +31,17 @@ test: cosim
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# crossed corners, outside CI; doc/crossed_corners.rst holds the table
+crossed: cosim
+	@status=0; signoff run signoff/crossed/ashcap_crossed.toml || status=$$?; \
+	cat $(BUILD)/signoff/ashcap_crossed/spec/table.md; exit $$status
+
+# calibration over the trim range, nominal circuit at tt
+cal-sweep: cosim
+	@status=0; signoff sim $(CONFIG) cal_mismatch --corner tt --samples 0 \
+	  --at offset_ff=-80,-40,0,40,80 > $(BUILD)/cal_sweep.log 2>&1 || status=$$?; \
+	cat $(BUILD)/cal_sweep.log; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -20,19 +20,46 @@ rpgood pgood_source pgood 200
 
 xsensor rotor stator_top stator_bottom sensor_clamped x_nm=0
 
+* electronic offset at sp for the calibration sweep (make cal-sweep)
+* A capacitor of |offset_ff| is driven from vrl to vrh in phase 2 and back in
+* phase 1, like the rotor, or the reverse for a negative offset, so both modes
+* see it. At offset_ff = 0 it is 1 aF with no swing.
+.param offset_ff=0
+.param offset_low={offset_ff < 0 ? 0.65 : 0.25}
+.param offset_high={offset_ff < 0 ? 0.25 : 0.65}
+voffset offset_source 0 pulse({offset_low} {offset_high} {1.666667u + 10n} 5n 5n {5u - 5n} {tcycle})
+roffset offset_source offset_drive 1k
+coffset xaxis.sp offset_drive {max(abs(offset_ff), 0.001)*1f}
+
 xaxis vdd 0 phi1 phi2 phi3 phi4 pgood vrl vrh vfb vcmc vcm rotor stator_top
 + stator_bottom bitstream cal_done ashcap_axis
 cbitstream bitstream 0 20f
 ccal_done cal_done 0 20f
 
-.options method=trap chgtol=1e-16 rshunt=1e12
-.save v(cal_done) v(vdd) v(xaxis.vp) v(xaxis.vn)
-.tran 50n {tpgood + 67*tcycle}
+* rshunt puts 1e12 ohm from every node to ground for the floating capacitor
+* plates. Both sides of each differential pair leak alike, so only the
+* differential voltage (under 1 mV here) leaks, well under 0.01 aC a cycle.
+.options method=trap rshunt=1e12
+.save v(cal_done) v(vdd) v(xaxis.vp) v(xaxis.vn) @accept @totiter
+.tran 20n {tpgood + 67*tcycle} 0 200n
 
 .control
+* ngspice cuts trtol to 1 for the XSPICE bridges of the calibration logic;
+* they carry only slow logic signals, so its default of 7 is restored
+set xtrtol=7
 run
 set tcycle = 6.666667e-6
 set tslot = 1.666667e-6
+
+* solver effort, from the simulator's own running counts
+let accepted = v(@accept)
+let iterations = v(@totiter)
+let npoints = length(time)
+let tran_points = accepted[npoints - 1] - accepted[0]
+let points_per_cycle = tran_points/(time[npoints - 1]/6.666667e-6)
+let iterations_per_point = (iterations[npoints - 1] - iterations[0])/tran_points
+echo "points_per_cycle = $&points_per_cycle"
+echo "iterations_per_point = $&iterations_per_point"
 
 let vdiff_wave = v(xaxis.vp) - v(xaxis.vn)
 meas tran vddv avg v(vdd) from=20u to=30u
@@ -56,5 +83,7 @@ let residual_ff = residual_mv/0.8
 let offset_pct = abs(residual_ff)*0.31
 echo "residual_mv = $&residual_mv"
 echo "offset_pct = $&offset_pct"
+let residual_lsb = residual_ff/0.821
+echo "residual_lsb = $&residual_lsb"
 .endc
 .end

@@ -83,6 +83,7 @@ lservo servo cmfb_sense 1k
 .options rshunt=1e9
 
 .control
+set num_threads=1
 op
 let tail_margin_mv = 1000*(abs(@n.xota.xmtail.nsg13_lv_pmos[vds]) - abs(@n.xota.xmtail.nsg13_lv_pmos[vdss]))
 let out_cm_mv = 1000*(v(vp) + v(vn))/2

@@ -83,6 +83,7 @@ lservo servo cmfb 1k
 .options rshunt=1e9
 
 .control
+set num_threads=1
 op
 let kt = 1.380649e-23*(273.15 + v(temperature))
 set kt = "$&kt"

@@ -7,10 +7,14 @@ ashcap cint_settle: charge integrator settling in phase 2 and hold through phase
 .include benches/references.spice
 .include benches/sensor.spice
 .include cells/charge_integrator.spice
+.include cells/loop_integrator.spice
 
 .param tcycle=6.666667u tslot=1.666667u ncycles=6
 
-vsupply vdd 0 {vdd}
+* The supply ramps up inside the first phase 1, so p1 resets the trim array's
+* arm latch before it is first used. The comparator's output latch takes its
+* first decision at the strobe of cycle 0, long before the measured cycle.
+vsupply vdd 0 pwl(0 0 0.5u {vdd})
 xclock phi1 phi2 phi3 phi4 bench_clock vhigh={vdd}
 xref vrl vrh vfb vcmc vcm bench_references
 xsensor rotor stator_top stator_bottom sensor_clamped x_nm=40
@@ -50,15 +54,14 @@ xint vp vn yp yn p1b p2b p3b p4d int_reset int_resetb cal calb vcm ib_int vdd 0 
 * the bench bit and the stators switch the same way at every corner.
 xcmp yn yp bit_unused bitb_unused p4 ib_cmp vdd 0 comparator
 
-* The 1 TOhm shunts give every switched node a DC path for the first operating
-* point and move v by less than 10 uV a cycle. At the default charge tolerance
-* the time step collapses a nanosecond or two into an edge of phi4 at some
-* corners. Trap with chgtol=1e-16 runs through at all three.
-.options method=trap rshunt=1e12 chgtol=1e-16
+* The run starts from the supply ramp with uic. A DC operating point of this
+* network is not defined, since most switched nodes float in every phase.
+.options method=trap
 .save v(vp) v(vn) i(vsupply)
-.tran 20n {ncycles*tcycle} 0 5n
+.tran 20n {ncycles*tcycle} 0 5n uic
 
 .control
+set num_threads=1
 run
 * last cycle, the earlier ones let the CMFB and the loop integrator settle
 let t0 = 5*6.666667e-6

@@ -2,9 +2,8 @@ int_loop: loop integrator phase margin, tail headroom and loop coefficients
 
 .include benches/clock.spice
 .include benches/references.spice
+.include cells/loop_integrator.spice
 
-* reltol is tightened for the few-uV steps that give ki
-.options method=gear reltol=1e-4
 .param tcycle=6.666667u tslot={tcycle/4}
 .param vstep=5m vbig=20m vcal=1m vover=40m
 .param rv=100
@@ -13,58 +12,15 @@ int_loop: loop integrator phase margin, tail headroom and loop coefficients
 vsupply vdd 0 {vdd}
 vintsupply vddint 0 {vdd}
 xref vrl vrh vfb vcmc vcm bench_references
-* decoupling at the vcm reference, without which the 100 ohm line is too stiff for reltol=1e-4
-cvcmdecouple vcm 0 2p
 
-* bias pins, ideal sources until beta_bias is in place
-iint vddint ib_int 10u
-icmp vdd ib_cmp 5u
-iintac vdd ib_intac 10u
-icmpac vdd ib_cmpac 5u
+* bias for each part, with a copy of the cint_ota reference on the unused output
+xbiasac ib_cintac ib_intac ib_cmpac vdd 0 beta_bias
+xcintdiodeac ib_cintac ib_cintac vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+xbias ib_cint ib_int_source ib_cmp vdd 0 beta_bias
+xcintdiode ib_cint ib_cint vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+vintbias ib_int_source ib_int 0
 
-**** (a) stability of miller_ota in a copy of the loop integrator network
-
-* The copy repeats every device of loop_integrator except the OTA, so that the loop can be
-* opened between the summing nodes and the OTA inputs. Keep it in step with the cell.
-.subckt int_network sump sumn yp yn vp vn p1b p2b p3b p4d int_reset int_resetb cal calb vcm vdd vss
-xcip sump yp cap_cmim w=12.85u l=12.85u
-xcin sumn yn cap_cmim w=12.85u l=12.85u
-xcpp sump vp cap_cmim w=18.2u l=18.2u
-xcpn sumn vn cap_cmim w=18.2u l=18.2u
-xcdp sump leadp cap_cmim w=16.78u l=16.78u
-xcdn sumn leadn cap_cmim w=16.78u l=16.78u
-xmleadp leadp p4d vn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmleadn leadn p4d vp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xcsp csp vp cap_cmim w=1.8u l=1.8u
-xcsn csn vn cap_cmim w=1.8u l=1.8u
-xccalp cscalp vp cap_cmim w=23.75u l=23.75u
-xccaln cscaln vn cap_cmim w=23.75u l=23.75u
-xmsum2p sharep p2b sump vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmsum3p sharep p3b sump vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmcm1p sharep p1b vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmsum2n sharen p2b sumn vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmsum3n sharen p3b sumn vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmcm1n sharen p1b vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmintp sharep cal csp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmintoffp csp calb vcm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmcalp sharep calb cscalp vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmcaloffp cscalp cal vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmintn sharen cal csn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmintoffn csn calb vcm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmcaln sharen calb cscaln vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmcaloffn cscaln cal vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmrstnp sump int_reset yp vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmrstpp sump int_resetb yp vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmrstnn sumn int_reset yn vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmrstpn sumn int_resetb yn vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmclampp sump yn yp vdd sg13_lv_pmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xmclampn sumn yp yn vdd sg13_lv_pmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xcwsump sump vss cparasitic c=10f
-xcwsumn sumn vss cparasitic c=10f
-xcwyp yp vss cparasitic c=20f
-xcwyn yn vss cparasitic c=20f
-xcwvcm vcm vss cparasitic c=20f
-.ends int_network
+**** (a) stability of miller_ota in the int_switches network
 
 * static switch states, set per configuration from the control section
 .param s_p1b=0 s_p2b=1 s_p3b=1 s_p4d=0 s_rst=0 s_cal=0
@@ -84,7 +40,7 @@ vvnac avns 0 0.35
 rvpac avps avp {rv}
 rvnac avns avn {rv}
 
-xnetac asump asumn ayp ayn avp avn ap1b ap2b ap3b ap4d arst arstb acal acalb vcm vdd 0 int_network
+xnetac asump asumn ayp ayn avp avn ap1b ap2b ap3b ap4d arst arstb acal acalb vcm vdd 0 int_switches
 xotaac agaten agatep ayp ayn vcm ib_intac vdd 0 miller_ota
 xcwibac ib_intac 0 cparasitic c=20f
 * the comparator load stays in reset, since a latch that is evaluating has no operating point
@@ -100,19 +56,7 @@ ldcn ayn asumn 1e12
 
 xclock phi1 phi2 phi3 phi4 bench_clock vhigh={vdd}
 
-* phase nets, kit inverters standing in for phase_logic
-xinv1 p1b phi1 vdd 0 sg13g2_inv_1
-xinv2 p2b phi2 vdd 0 sg13g2_inv_1
-xinv3 p3b phi3 vdd 0 sg13g2_inv_1
-xinv4 p4b phi4 vdd 0 sg13g2_inv_1
-xinv4s p4 p4b vdd 0 sg13g2_inv_2
-* p4d trails p4 by about 2 ns through an RC in front of two inverters
-rdelay phi4 phi4slow 10k
-cdelay phi4slow 0 200f
-xinv4d p4db phi4slow vdd 0 sg13g2_inv_1
-xinv4ds p4d p4db vdd 0 sg13g2_inv_1
-
-* control nets, switched 100 ns after phase 1 rises as the phase-1 clocked logic would
+* control inputs, switched 100 ns after phase 1 rises as the phase-1 clocked logic would
 * cycle 0 reset; 1 to 12 normal; 13 reset with cal; 14 to 19 cal; 20 reset with cal;
 * 21 to 26 cal; 27 reset with cal; 28 to 33 cal overload
 .param tsw=100n tedge=5n
@@ -121,12 +65,14 @@ vrstsrc rstsrc 0 pwl(0 {vdd} {tcycle+tsw} {vdd} {tcycle+tsw+tedge} 0
 + {20*tcycle+tsw} 0 {20*tcycle+tsw+tedge} {vdd} {21*tcycle+tsw} {vdd} {21*tcycle+tsw+tedge} 0
 + {27*tcycle+tsw} 0 {27*tcycle+tsw+tedge} {vdd} {28*tcycle+tsw} {vdd} {28*tcycle+tsw+tedge} 0)
 vcalsrc calsrc 0 pwl(0 0 {13*tcycle+tsw} 0 {13*tcycle+tsw+tedge} {vdd})
-rrstsrc rstsrc rstin 200
-rcalsrc calsrc calin 200
-xbufrst int_resetb rstin vdd 0 sg13g2_inv_1
-xinvrst int_reset int_resetb vdd 0 sg13g2_inv_1
-xbufcal calb calin vdd 0 sg13g2_inv_1
-xinvcal cal calb vdd 0 sg13g2_inv_1
+rrstsrc rstsrc int_reset_in 200
+rcalsrc calsrc cal_in 200
+vchopsrc chop_in 0 0
+
+xlogic phi1 phi2 phi3 phi4 bit cal_in chop_in int_reset_in
++ p1 p1b p2 p2b p3 p3b p4 p4b p4d p4db p23 p23b
++ cal calb chop chopb int_reset int_resetb
++ rotor_vss fb_top fb_topb fb_bottom fb_bottomb stator_link electrode_reset vdd 0 phase_logic
 
 * v as the charge integrator gives it, at its reset level in phase 1 and the new sample from phase 2 on
 * values per cycle, in order: 0 0 +s 0 0 -s 0 0 +b +b +b +b -b | +c x7 | -c x7 | +o x7
@@ -144,7 +90,9 @@ rvp vps vp 1k
 rvn vns vn 1k
 
 xdut vp vn yp yn p1b p2b p3b p4d int_reset int_resetb cal calb vcm ib_int vddint 0 loop_integrator
-xcmp yn yp bit bitb p4 ib_cmp vdd 0 comparator
+* The comparator loads y with its strobe held low, as in (a). Strobed, its latch stopped the
+* solver with "timestep too small" on the phase 4 edge of a calibration cycle at tt.
+xcmp yn yp bit bitb 0 ib_cmp vdd 0 comparator
 
 .control
 set num_threads=1
@@ -214,28 +162,32 @@ echo pm_deg = $&pm_deg
 echo tail_margin_mv = $&tail_margin_mv
 echo ugf_min_mhz = $&ugf_min_mhz
 
-* (b) transient with the nominal switch states for the copy
-alterparam s_p1b = 1
+* (b) transient, with the network of (a) idle in reset
+* The run starts from zero with uic, because the switched plates float at the
+* first time point and leave no operating point at slow_cold. Cycle 0 is the
+* start-up, with Ci held in reset.
+alterparam s_p1b = 0
 alterparam s_p2b = 1
 alterparam s_p3b = 1
-alterparam s_p4d = 0
+alterparam s_p4d = 1
 alterparam s_rst = 1
 alterparam s_cal = 0
 alterparam rv = 100
 reset
 option rshunt=1e30
-save v(yp) v(yn) v(vp) v(vn) i(vintsupply) @n.xdut.xmclampp.nsg13_lv_pmos[ids] @n.xdut.xmclampn.nsg13_lv_pmos[ids]
-tran 10n 227u
+save v(yp) v(yn) v(vp) v(vn) i(vintsupply) i(vintbias) @n.xdut.xnet.xmclampp.nsg13_lv_pmos[ids] @n.xdut.xnet.xmclampn.nsg13_lv_pmos[ids]
+tran 10n 227u 0 50n uic
 let y = v(yp) - v(yn)
 let vdiff = v(vp) - v(vn)
 
 * loop integrator supply current, bias pin included, over the normal cycles
 meas tran int_avg avg i(vintsupply) from=6.667u to=86.667u
-let int_ua = -1e6*int_avg
+meas tran bias_avg avg i(vintbias) from=6.667u to=86.667u
+let int_ua = 1e6*(bias_avg - int_avg)
 echo int_ua = $&int_ua
 
 * clamp current in normal operation and the clamped level in overload
-let iclamp = abs(@n.xdut.xmclampp.nsg13_lv_pmos[ids] - @n.xdut.xmclampn.nsg13_lv_pmos[ids])
+let iclamp = abs(@n.xdut.xnet.xmclampp.nsg13_lv_pmos[ids] - @n.xdut.xnet.xmclampn.nsg13_lv_pmos[ids])
 meas tran clamp_max max iclamp from=7u to=86u
 meas tran yover max y from=187u to=227u
 meas tran yunder min y from=187u to=227u

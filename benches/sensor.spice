@@ -28,10 +28,23 @@ bfbottom fbottom 0 v=0.5e9*c0*gap*v(stator_bottom, rotor)^2/(gap + v(xm)*1e-9)^2
 bx xm 0 v=max(min(i(vspring)/spring, stop), -stop)
 
 * gap-dependent sense capacitors, charge conserving
+* The part of each capacitance that moves with x is carried as a charge: a
+* B source sets node qtop to (C(x) - c0) V / c0, a linear c0 from qtop
+* through a 0 V source carries the derivative of that charge, and an F source
+* passes the same current from stator to rotor. The simulator integrates it
+* like any capacitor. A ddt() inside a B source took about 45 Newton
+* iterations a time point once the mass moved, and read 0.5% high with the
+* mass 62 nm off centre.
 ctop stator_top rotor {c0}
 cbottom stator_bottom rotor {c0}
-btop stator_top rotor i=ddt((c0*gap/(gap - v(xm)*1e-9) - c0)*v(stator_top, rotor))
-bbottom stator_bottom rotor i=ddt((c0*gap/(gap + v(xm)*1e-9) - c0)*v(stator_bottom, rotor))
+bqtop qtop 0 v=(gap/(gap - v(xm)*1e-9) - 1)*v(stator_top, rotor)
+vqtop qtop qtop_c 0
+cqtop qtop_c 0 {c0}
+fqtop stator_top rotor vqtop 1
+bqbottom qbottom 0 v=(gap/(gap + v(xm)*1e-9) - 1)*v(stator_bottom, rotor)
+vqbottom qbottom qbottom_c 0
+cqbottom qbottom_c 0 {c0}
+fqbottom stator_bottom rotor vqbottom 1
 .ends sensor
 
 * The mass held at x_nm, for calibration and block benches.

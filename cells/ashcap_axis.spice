@@ -1,6 +1,7 @@
 * ashcap_axis: one accelerometer axis, the whole IP
 
 .include charge_integrator.spice
+.include loop_integrator.spice
 
 .subckt ashcap_axis vdd vss phi1 phi2 phi3 phi4 pgood vrl vrh vfb vcmc vcm
 + rotor stator_top stator_bottom bitstream cal_done

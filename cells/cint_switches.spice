@@ -56,8 +56,16 @@ xch4 dummy_bottom chop dummy1 vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.3
 * half of a transmission gate would be off at those levels.
 xftp stator_top fb_topb vfb vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ 0.5 kOhm, stator settles in 5 ns
 xfbp stator_bottom fb_bottomb vfb vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-xftn stator_top fb_bottom vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 0.4 kOhm at 0 V
-xfbn stator_bottom fb_top vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* Each pull-down is a T-switch. While it is off its middle node is held at vrl, so the
+* device on the stator sees almost no drain voltage in phases 2 and 3, where a single
+* off NMOS leaked 1.5 nA from the summing node at fast_hot.
+xftn stator_top fb_bottom pull_top vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ 0.4 kOhm with xftnlow, as the single 2 um device had
+xftnlow pull_top fb_bottom vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xftnhold pull_top fb_bottomb vrl vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ carries only the leakage of xftnlow
+xfbn stator_bottom fb_top pull_bottom vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xfbnlow pull_bottom fb_top vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xfbnhold pull_bottom fb_topb vrl vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xpst stator_top cal vrl vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ static, any size will do
 xpsb stator_bottom cal vrl vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 

@@ -1,30 +1,61 @@
-* comparator: preamplifier, double-tail latch and NOR set-reset latch
+* comparator: three-stage preamplifier, double-tail latch and set-reset output latch
 
 .subckt comparator inp inn bit bitb strobe ib_cmp vdd vss
 
-* preamplifier, 15 uA
+* bias mirror
 xmref ib_cmp ib_cmp vss vss sg13_lv_nmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-xmtail ptail ib_cmp vss vss sg13_lv_nmos w=7.5u l=2u ng=3 ad=1.8p as=1.8p pd=11.44u ps=11.44u $ 3x the reference, same finger width
-xmin1 prea inp ptail vss sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ 20 um2 for 1.2 mV sigma, near weak inversion for gm
-xmin2 preb inn ptail vss sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
 
-* diode loads with a weaker cross-coupled pair, gain gm_in/(gm_diode - gm_cross)
-xmdioa prea prea vdd vdd sg13_lv_pmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ wide enough to keep prea near 0.5 V at slow_cold
-xmdiob preb preb vdd vdd sg13_lv_pmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xmcrsa prea preb vdd vdd sg13_lv_pmos w=2.55u l=1u ng=1 ad=0.867p as=0.867p pd=5.78u ps=5.78u $ 0.85 of the diode, gain 11.6 to 12.8, no hysteresis
-xmcrsb preb prea vdd vdd sg13_lv_pmos w=2.55u l=1u ng=1 ad=0.867p as=0.867p pd=5.78u ps=5.78u
+* first stage, 10 uA
+* Resistor loads keep every stage free of positive feedback, so the preamplifier
+* has no hysteresis, and put each output 0.3 to 0.7 V under vdd at every corner.
+xmtail1 tail1 ib_cmp vss vss sg13_lv_nmos w=5u l=2u ng=2 ad=1.2p as=1.7p pd=7.48u ps=11.16u $ 2x the reference, same finger width
+xmin1a outa1 inp tail1 vss sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ 20 um2 for 1.2 mV sigma, near weak inversion for gm
+xmin1b outb1 inn tail1 vss sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
+xrl1a vdd outa1 vss rppd w=0.5u l=177u $ 90 kohm, gain about 7.5
+xrl1b vdd outb1 vss rppd w=0.5u l=177u
+
+* second stage, 5 uA
+xmtail2 tail2 ib_cmp vss vss sg13_lv_nmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xmin2a outa2 outb1 tail2 vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.44u $ 8 um2, its offset divided by the first gain
+xmin2b outb2 outa1 tail2 vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.44u
+xrl2a vdd outa2 vss rppd w=0.5u l=295u $ 150 kohm, gain about 6
+xrl2b vdd outb2 vss rppd w=0.5u l=295u
+
+* third stage, 5 uA
+xmtail3 tail3 ib_cmp vss vss sg13_lv_nmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xmin3a pre_p outa2 tail3 vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmin3b pre_n outb2 tail3 vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xrl3a vdd pre_p vss rppd w=0.5u l=295u
+xrl3b vdd pre_n vss rppd w=0.5u l=295u
+xcpre pre_p pre_n cap_cmim w=5.77u l=5.77u $ 50 fF, holds off the kick of the integrating pair's drains
 
 * integrating stage, precharged high while strobe is low
-xmitail itail strobe vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ current-limited, so the input pair splits it
-xmia fn preb itail vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ long channel for its lower threshold at slow_cold
-xmib fp prea itail vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmpra fn strobe vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ long, a softer precharge edge keeps the solver converging at reltol=1e-4
+* The 5 uA tail stays on between strobes and flows through the precharge
+* devices, so itail never floats and keeps no memory of the last decision.
+* fn and fp fall over about 3 ns, and the solver always lands time points while
+* they differ. A latch that settled within one time step lost the input and
+* stayed at its balanced point.
+* The tail's gate is fed through an RC, so the steps of itail barely reach
+* ib_cmp. Coupled into ib_cmp directly, they stopped the solver in the bias at
+* the falling strobe at slow_cold.
+xrfilt ib_cmp ib_latch vss rppd w=0.5u l=98u $ 50 kohm
+xcfilt ib_latch vss cap_cmim w=5.77u l=5.77u $ 50 fF
+xmisrc itail ib_latch vss vss sg13_lv_nmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ 5 uA
+xmia fn pre_p itail vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmib fp pre_n itail vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmpra fn strobe vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmprb fp strobe vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * latch, released by whichever of fn and fp falls first
+* The pull-downs are as wide as the pull-ups, so set and reset stay low until
+* fn and fp are well apart. With half-width pull-downs both rose together and
+* the latch regenerated inside one time step, where the trapezoidal rule can
+* reverse the growing difference, and at fast_hot it settled at its balanced
+* point.
 xmstrobep strobeb strobe vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u $ inv_1 sizes
 xmstroben strobeb strobe vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u
 xmltail ltail strobeb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmlhold ltail strobeb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds ltail low between strobes
 xmlpa set reset ltail vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmlpb reset set ltail vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmlna set reset vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -33,11 +64,26 @@ xmrla set fn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u p
 xmrlb reset fp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * output latch, holds the bit while the latch is reset
-xnorset bitb set bit vdd vss sg13g2_nor2_1
-xnorreset bit reset bitb vdd vss sg13g2_nor2_1
+* Single devices only, so no stack node floats. A keeper PMOS outdrives a
+* pull-down with half a supply on its gate, so a latch left near its balanced
+* point keeps the previous bit instead of pulling both sides to mid-rail.
+xmsetdn holdb set vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmresetdn hold reset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmkeepap hold holdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmkeepan hold holdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmkeepbp holdb hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmkeepbn holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xbuf bit holdb vdd vss sg13g2_inv_1
+xbufb bitb hold vdd vss sg13g2_inv_1
 
 * wire loads
 xcwib ib_cmp vss cparasitic c=20f
 xcwstrobe strobe vss cparasitic c=10f
+xcwfn fn vss cparasitic c=3f
+xcwfp fp vss cparasitic c=3f
+xcwset set vss cparasitic c=3f
+xcwreset reset vss cparasitic c=3f
+xcwhold hold vss cparasitic c=2f
+xcwholdb holdb vss cparasitic c=2f
 
 .ends comparator

@@ -16,12 +16,19 @@ x4b p4b phi4 vdd vss sg13g2_inv_2
 x4 p4 p4b vdd vss sg13g2_inv_4
 
 * phase 4 after the comparator has decided
-* Loaded inverters make the delay, about 1 ns. The kit's delay cells stopped
-* the whole-axis transient with "timestep too small" on their slow inner nodes.
+* Loaded inverters make the delay. The comparator decides 1.0 to 1.4 ns after
+* p4 at every corner, because a bias current sets it, while the chain is 2.6
+* times faster at fast_hot than at slow_cold, so fast_hot sets the load: p4d
+* trails p4 by about 2.3, 3.6 and 6.6 ns at fast_hot, tt and slow_cold. The
+* kit's delay cells stopped the whole-axis transient with "timestep too small"
+* on their slow inner nodes.
 xd1 p4_delay1 p4 vdd vss sg13g2_inv_1
 xd2 p4_delay2 p4_delay1 vdd vss sg13g2_inv_1
 xd3 p4_delay3 p4_delay2 vdd vss sg13g2_inv_1
 xd4 p4d p4_delay3 vdd vss sg13g2_inv_1
+xcd1 p4_delay1 vss cap_cmim w=12.65u l=12.65u $ 240 fF
+xcd2 p4_delay2 vss cap_cmim w=12.65u l=12.65u
+xcd3 p4_delay3 vss cap_cmim w=12.65u l=12.65u
 xcw_d1 p4_delay1 vss cparasitic c=40f
 xcw_d2 p4_delay2 vss cparasitic c=40f
 xcw_d3 p4_delay3 vss cparasitic c=40f

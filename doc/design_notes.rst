@@ -153,3 +153,65 @@ loop bench samples the bit against vdd/2 in phase 4, after the output latch
 has settled. A skewed output latch added a 0.7 to 1 mV offset and was
 reverted, and a diode-to-cross-coupled ratio of 0.7 in the preamplifier gave
 a gain of only 9, now 0.85 for a gain of 11.6 to 12.8 with no hysteresis.
+
+Operating point of the settling bench
+-------------------------------------
+
+``cint_settle`` failed its DC operating point at tt. The switched network
+has no defined operating point, because most switched nodes float in every
+static phase, and the Newton solution diverged on every node (phi1 was only
+the first in the list). The bench now starts from a 0.5 us supply ramp with
+``uic``. The ramp lies inside the first phase 1, so p1 resets the trim array's
+arm latch before it is used, and the comparator's output latch is written at
+the first strobe, five cycles before the measured one. ``int_loop`` and
+``int_charge`` also start from zero with ``uic``.
+
+Comparator latch tail between strobes
+-------------------------------------
+
+With the default charge tolerance, transients stopped on edges of phase 4
+(slow_cold at 33.3 us, fast_hot at 26.7 us in ``cint_settle``) and ran through
+with the comparator removed. The latch tail node ``ltail`` floated near 0.2 V
+between strobes and was slammed by the 2 um PMOS tail at each strobe. An NMOS
+(xmlhold) now holds it low while the strobe is low, and ``cint_settle`` runs
+through at every corner.
+
+Settling limited by the loop integrator
+---------------------------------------
+
+At slow_cold the error of v tracked about 0.11 times the loop integrator's
+summing-node difference, which recovered with a time constant of 138 ns set
+by gm1/Cc of the Miller OTA (35 uS on 1.1 pF), because the current through Cp
+needs an input error at the charge integrator. The Miller OTA now has a 15 uA
+tail, a 16/2.5 um input pair (the same 40 um2 of gate), 0.7 pF of Cc and
+24 uA a side in its output stage. The time constant is near 70 ns, and
+``cint_settle`` gives 191, 261 and 126 ns at tt, slow_cold and fast_hot. The
+OTA draws 34 uA more at tt. We did not flatten the bias over temperature
+because a weak-inversion beta multiplier would raise the slow_cold current by
+only about 13%.
+
+Charge injection into the integral branch
+-----------------------------------------
+
+Cs (5.2 fF) shared its 2 um PMOS switches with Cs_cal, and their injection
+mismatch left 0.5 to 2% of full scale a sample that calibration never sees
+(``int_charge``, three mismatch samples at tt). Cs now has minimum switches of
+its own (0.15/0.13 um), and Cs_cal has a static select on the summing-node
+side, so its switches stay off Ci outside calibration. What is left is about
+0.0075 fC rms of differential charge a cycle, the injection mismatch of the
+two minimum switches that open on Cs at the ends of phases 1 and 3, and it
+still gives up to 0.9% of full scale at tt and 1.1% at fast_hot over eight
+samples. The charge does not depend on Cs: with every loop-filter capacitor
+scaled by four (an unreviewed trial on one sample) the same 0.0073 fC gave
+0.14% instead of 0.54%. That fix changes the loop filter and waits for a
+design review, so the row stays open.
+
+Stator pull-down leakage
+------------------------
+
+An off 2 um NMOS pull-down with 0.25 V across it drew 5.3 fC a cycle from each
+summing node at fast_hot in phases 2 and 3, and its mismatch gave up to 2.7%
+of full scale over eight samples (``electrode_leak``). Each pull-down is now a
+T-switch whose middle node is held at vrl while it is off. The 0.14 fC a side
+that is left is junction leakage of the vfb PMOS, which the kit model draws
+without mismatch, and the stator still reaches vss or vfb within 24 ns.
