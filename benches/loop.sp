@@ -130,7 +130,7 @@ while k < ncycles
       end
     end
   end
-  let t0 = k*$tcycle + 1e-12
+  let t0 = k*$tcycle + 5e-9
   let t1 = (k + 1)*$tcycle - 1e-12
   meas tran acc0 find v(@accept) at=$&t0
   meas tran acc1 find v(@accept) at=$&t1

@@ -21,6 +21,14 @@ xms_pull kick vss vdd vdd sg13_lv_pmos w=0.15u l=30u ng=1 ad=0.051p as=0.051p pd
 xms_sense kick gn vss vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ copy of xmn1
 xms_kick gp kick gn vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
+* decoupling
+* The comparator's strobe kicks ib_cmp, and through it gn and gp, which sit at
+* 2.5 uA on long devices. These capacitors hold both lines and the start-up
+* node steady across a strobe.
+xcdn gn vss cap_cmim w=25.8u l=25.8u $ 1 pF
+xcdp vdd gp cap_cmim w=25.8u l=25.8u $ 1 pF
+xcdk kick vss cap_cmim w=8.16u l=8.16u $ 100 fF
+
 * outputs
 * A second axis adds its own mirrors on gn and gp.
 xmo_cint ib_cint gn vss vss sg13_lv_nmos w=8u l=8u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u $ sinks 10 uA

@@ -129,28 +129,125 @@ Cases from the second review
        q/Cs, and neither calibration nor any row sees them: 2 pA of
        leakage imbalance is 1% of full scale.
      - open, listed
-     - The branch is 5.2 fF. Its per-cycle charge error with mismatch and
-       leakage at each corner has not been simulated, and the model that
-       must carry it is not built.
+     - Worked through as L6 below. ``int_charge`` measures the charge a
+       cycle into Ci in both modes with v at zero. Cs now has minimum
+       switches of its own, and the worst of eight mismatch samples is 0.91%
+       at tt and 1.12% at fast_hot against 0.3%.
    * - C2
      - The decision noise term is 2.5 times low: 164 uV rms a sample on
        5.4 pF is 2.2 fF, and six samples at 3 sigma give 2.7 fF or 0.84% of
        full scale, taking the offset budget past 1%.
-     - open, listed
-     - The arithmetic holds for the plan. With the measured 0.63 uV/rtHz the
-       term is about 0.85%. The model must judge the worst offset over many
-       seeds; it is not built.
+     - rejected
+     - The arithmetic counts the summing-node capacitance twice, because
+       ``cint_noise`` already refers its figure to a voltage in series with
+       one 2 pF sense capacitor. The charge a sample is 2 pF x vn x
+       sqrt(fs/2): with vn = 0.63 uV/rtHz and fs/2 = 75 kHz that is
+       2 pF x 172.5 uV = 0.345 fC, or 0.86 fF of sense capacitance at
+       vs = 0.40 V. Six samples give 0.86/sqrt(6) = 0.35 fF, and 3 sigma is
+       1.05 fF, 0.33% of full scale at 0.31% per fF, as the plan had it. The
+       model must still draw this noise and judge the worst offset over many
+       seeds, and it is not built.
    * - C3
      - An ordinary sampled branch adds the Miller OTA offset to every cycle,
        so calibration trims v to that offset, not to zero.
-     - open, listed
-     - Cs and Cs_cal here share one structure (left plate on v, right plate
-       between vcm and the summing node), so both null at the same v and the
-       bitstream stays right, but v itself carries the Miller offset (about
-       1 mV rms) and cal_mismatch reads it. No check yet compares the two
-       branches under mismatch.
+     - answered
+     - Cs and Cs_cal take their right plates between vcm and the same
+       summing node, so both null at the same v and the Miller offset
+       cancels. ``int_charge`` with eight mismatch samples at tt and
+       fast_hot is the check that compares the two branches, and its
+       misses are those of C1.
    * - C4
      - A clamp that only loads the output hides clipping from no_clip.
-     - open, listed
-     - The loop bench does not yet measure the charge through the clamp after
-       calibration.
+     - covered
+     - The ``loop`` bench prints clamp_share_pct, the charge through the
+       clamp after calibration a cycle against the 1.34 fC that the integral
+       branch carries at full scale (5.2 fF x 258 mV), held under 1% by a row
+       of the project's own configuration.
+
+Review of the first whole axis
+------------------------------
+
+The first landing was reviewed by reading its netlists, benches and
+waveforms and by a clean-clone run. Figures below are from the schematic,
+with ``signoff sim signoff/ashcap.toml BENCH --corner CORNER`` unless the
+README names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The 400-cycle loop stopped at slow_cold in cycle 181, ``cint_settle``
+       failed its operating point at tt, and the ``int_loop`` transient
+       stopped at tt.
+     - blocks corner_mean, no_clip, ota_settle, int_pm
+     - The bench sensor carries its moving charge on a linear capacitor
+       through an F source instead of ``ddt()`` in a B source. The benches
+       run at ngspice's default charge tolerance and start from a supply
+       ramp with ``uic``. The comparator's latch tail is held between strobes
+       and its integrating stage is current-limited.
+     - ``cint_settle`` and ``int_loop`` run through at every corner. The
+       whole-axis benches are open (see the README).
+   * - L2
+     - The loop cost 40 to 65 min of CPU and the sign-off four to five
+       CPU-hours.
+     - blocks landing on a 2-core machine
+     - Default charge tolerance, a 200 ns TMAX and ngspice's default trtol
+       for the XSPICE bridges.
+     - ``loop`` prints points_per_cycle and iterations_per_point, held by
+       the rows loop_points (300) and loop_iterations (4). The CPU table is
+       in the README.
+   * - L3
+     - ``int_loop`` measured a copy of the network with ideal bias currents.
+     - int_pm unsupported at the corner ends
+     - ``loop_integrator`` is split into ``int_switches`` and
+       ``miller_ota``, and every block bench takes its bias from
+       ``beta_bias``.
+     - ``int_loop`` on the real cells: int_pm 67.0, 65.5 and 70.2 deg at tt,
+       slow_cold and fast_hot.
+   * - L4
+     - The comparator gave mid-rail bits at the loop's solver settings, and
+       its decision time was read before the latch split.
+     - typ_mean and corner_mean could pass or fail on a solver artifact
+     - A three-stage resistor-loaded preamplifier (gain 290, so 0.1 mV gives
+       29 mV at the latch), a current-limited integrating stage, an output
+       latch with no stack node, and p4d lengthened to 2.3 to 6.6 ns.
+     - ``comparator`` at default tolerances prints midrail_bits,
+       wrong_bits, delay_ns and p4d_margin_ns. ``loop`` prints midrail_bits
+       and bit_errors.
+   * - L5
+     - The stator pull-downs leaked 1.5 nA each at fast_hot into the
+       summing nodes in normal operation only.
+     - blocks offset_trim at fast_hot
+     - T-switches with the middle node held at vrl while off.
+     - ``electrode_leak`` with eight mismatch samples at fast_hot: worst
+       0.0013% against 0.15% (2.7% before the fix).
+   * - L6
+     - The shared 2 um switches on the share node of Cs and Cs_cal left up
+       to 2% of full scale a sample that calibration never sees.
+     - blocks offset_trim
+     - Minimum switches of its own for Cs, and a static select that keeps
+       Cs_cal's switches off Ci outside calibration. What is left is the
+       injection mismatch of the minimum switches (0.0075 fC rms), and only
+       a larger Cs with Ci, Cp and Cd scaled would meet the row. That
+       changes the loop filter and needs a design review first.
+     - ``int_charge`` at every corner (met) and with eight mismatch samples
+       at tt and fast_hot (open, worst 0.91% and 1.12% against 0.3%).
+   * - L7
+     - The second review's case C2 counted the summing-node capacitance
+       twice.
+     - would fail offset_trim wrongly in a model
+     - C2 is corrected above, 0.33% at 3 sigma.
+     - The model draws 0.86 fF a sample at tt once it is built.
+   * - L8
+     - ``ota_settle`` was 621 ns at slow_cold, because v followed the loop
+       integrator's slow summing-node recovery.
+     - blocks ota_settle
+     - A faster Miller OTA (15 uA tail, 16/2.5 um pair, 0.7 pF Cc, 24 uA a
+       side in the output stage).
+     - ``cint_settle``: 191, 261 and 126 ns at tt, slow_cold and fast_hot.
