@@ -70,8 +70,8 @@ With the loop integrator as the real load, the charge integrator first settled
 in 535 to 680 ns. The integrator's summing node jumps by 45 to 55 mV at the
 sense step and recovers slowly, and v follows that tail. A larger cint_ota tail
 (60 to 90 uA) and CDS capacitor (1 to 1.5 pF) brought tt to 462 ns. At
-slow_cold the bias current drops to about 6 uA and settling is still 618 ns;
-that row stays open.
+slow_cold the bias current drops to about 6 uA and settling was still 618 ns,
+until the Miller OTA was made faster (see below).
 
 Switch resistance at slow_cold
 ------------------------------
@@ -119,9 +119,11 @@ Whole-axis transients stopped with "timestep too small" 1 to 3 ns into a
 phase-4 edge, at different cycles for different options, with gear and with
 trapezoidal integration. The reported trouble nodes were the inner nodes of
 the kit's delay cells that made p4d. Those cells are replaced by four loaded
-inverters, and the benches run with ``rshunt`` (1e12 ohm from every node to
+inverters, and the benches ran with ``rshunt`` (1e12 ohm from every node to
 ground, 0.7 pA at 0.7 V) because capacitor plates float in phases 3 and 4, and
-``chgtol=1e-16``.
+``chgtol=1e-16``. That tolerance only hid the stops by shrinking every step
+and doubled the time points, and it is gone (see the sensor and comparator
+notes below).
 
 Miller OTA headroom and start-up
 --------------------------------
@@ -146,13 +148,83 @@ operation (``int_loop``, clamp_pa).
 Comparator in the simulator
 ---------------------------
 
-At the default reltol the latch sat on its balanced point in ngspice and gave
-bits of 0.1 to 0.6 V even for 1 to 5 mV inputs. The comparator bench runs at
-reltol = 1e-4, where every input down to 0.01 mV gives a full-rail bit. The
-loop bench samples the bit against vdd/2 in phase 4, after the output latch
-has settled. A skewed output latch added a 0.7 to 1 mV offset and was
-reverted, and a diode-to-cross-coupled ratio of 0.7 in the preamplifier gave
-a gain of only 9, now 0.85 for a gain of 11.6 to 12.8 with no hysteresis.
+The first comparator (a preamplifier of gain 12 with cross-coupled loads, a
+double-tail latch and a set-reset latch of kit NOR gates) needed reltol =
+1e-4. At the loop's own settings the solver crossed the strobe in one step
+of about 1.2 ns, because the truncation-error control does not see the
+latch's femtofarad nodes at the default charge tolerance. fn and fp
+discharged completely inside that step, so the latch had no input left and
+stayed on its balanced point, or jumped in one coarse step. The NOR latch
+also stopped the solver on the falling strobe through the floating inner
+node of its PMOS stack, and the cross-coupled loads gave 1.5 to 1.95 mV of
+hysteresis once y swung in phase 4.
+
+The comparator now has three resistor-loaded preamplifier stages (gain 290,
+so 0.1 mV gives 29 mV at the latch, with no positive feedback and 0.15 mV of
+hysteresis or less), an integrating stage whose tail is a 5 uA mirror that
+stays on between strobes, so fn and fp take about 3 ns to fall and the
+solver lands points while they differ, and an output latch built from single
+devices with no stack node. A faster latch (half-width pull-downs) cut the
+delay to 0.3 to 0.5 ns but stuck at 0.7 V on both sides at fast_hot, because
+set and reset rose together inside one step, so the equal widths stay. A
+strobe-switched tail floated between strobes and kept the level left by the
+phase-4 swing at -40 C (0.8 mV of hysteresis), and its mirror drain rang
+under the trapezoidal method into ib_cmp until a 50 kOhm and 50 fF filter was
+put on the mirror gate.
+
+p4d after the decision
+----------------------
+
+The new comparator decides 1.0 to 1.4 ns after the strobe at every corner,
+because a bias current sets that time, while the four-inverter chain that
+made p4d gave only 0.5 to 1.3 ns. p4d would have steered the stators with the
+old bit. Each of the first three inverters now drives a 240 fF MIM
+capacitor, and p4d trails p4 by about 2.3, 3.6 and 6.6 ns at fast_hot, tt and
+slow_cold. The feedback pulse is a few ns shorter, which moves the full-scale
+force by 0.2% at most.
+
+Strobe kick on the bias lines
+-----------------------------
+
+With p4d lengthened, the comparator bench stopped with "timestep too small"
+at tt and fast_hot on nodes kick and gn of beta_bias. Each strobe kicks
+ib_cmp, and the beta multiplier's gn and gp lines sit at 2.5 uA on long
+devices. A 1 pF MIM capacitor on gn and on gp and 100 fF on kick hold them
+across a strobe. The bias now starts in 1.8, 2.5 and 1.5 us on a 1 us ramp at
+tt, slow_cold and fast_hot.
+
+Sense charge of the bench sensor
+--------------------------------
+
+The sensor's gap-dependent charge was a ``ddt()`` inside a B source. Once
+the mass moved it cost about 45 Newton iterations a time point under the
+trapezoidal method, and it read C(x) 0.5% high with the mass 62 nm off
+centre. The moving part of each capacitance is now carried as a voltage
+(C(x) - C0) V / C0 on an auxiliary node, a linear C0 from that node through a
+0 V source carries the derivative of that charge, and an F source passes the
+same current from stator to rotor. It reads C(x) to 1e-5, keeps the 2 g
+balance with a quarter-period pulse at 0.886 V, and normal cycles take about
+5.5 iterations a point.
+
+Start-up of the whole-axis benches
+----------------------------------
+
+With the supply already up, the whole-axis operating point failed at tt and
+slow_cold even with rshunt, so the loop bench starts from a 0.5 us supply ramp
+with ``uic`` and the phases start one cycle later. pgood must rise after a
+phi1 edge, because that edge resets the calibration logic. With pgood before
+the first phi1 edge the logic stayed unknown and never calibrated.
+
+Where the time points go
+------------------------
+
+The eight clock edges of a cycle take 16 to 33 points and 90 to 190 Newton
+iterations each, about 75% of the points and 85% of the iterations, with 4 to
+9 rejected steps an edge. ngspice cuts trtol to 1 when XSPICE code models are
+present, and the d_cosim bridges then doubled the points (476 against about
+210 a cycle), so the benches set ``xtrtol`` back to 7, the default of trtol.
+Splitting each clock ramp into four breakpoints cut the iterations to 4.1 to
+4.3 a point but raised the points to 340 a cycle, so the plain pulse stays.
 
 Operating point of the settling bench
 -------------------------------------
