@@ -287,3 +287,24 @@ of full scale over eight samples (``electrode_leak``). Each pull-down is now a
 T-switch whose middle node is held at vrl while it is off. The 0.14 fC a side
 that is left is junction leakage of the vfb PMOS, which the kit model draws
 without mismatch, and the stator still reaches vss or vfb within 24 ns.
+
+Whole-axis stops that remain
+----------------------------
+
+These are open. In the clean-clone sign-off run the 400-cycle loop stopped
+with "timestep too small" at slow_cold in cycle 112, on the falling edge of
+phase 4 (trouble with node phi1), and at fast_hot in cycle 116, on the rising
+edge of phase 2 (cause unrecorded), both in normal operation after capture.
+Six of the eight cal_mismatch samples stopped the same way during the supply
+ramp or calibration (3 to 67 us). The stops move with anything that changes
+the step history, even the list of saved vectors, so a run that stops can
+pass once more nodes are saved. With the comparator replaced by a stub the
+start-up of the same deck ran through, and the bias decoupling above moved
+the comparator bench's stops away, so the strobe and the phase-4 edges are
+still where to look. One cal_mismatch sample (seed 1) ran through and read
+a residual of 109 LSB, and the tt loop shows the same: its first magnitude
+trial (sign 0, bit 6) moved v from -0.1 to -40 mV, y ran into the clamp at
++400 mV, the search kept the bit, and every later bit was kept too, so the
+bits average 0.01 instead of 0.25. In the first landing the same trial moved v
+to +40 mV with the same trim array and search, so this landing reversed
+either the trim's effect on v or the decision. It has not been traced yet.
