@@ -305,6 +305,17 @@ still where to look. One cal_mismatch sample (seed 1) ran through and read
 a residual of 109 LSB, and the tt loop shows the same: its first magnitude
 trial (sign 0, bit 6) moved v from -0.1 to -40 mV, y ran into the clamp at
 +400 mV, the search kept the bit, and every later bit was kept too, so the
-bits average 0.01 instead of 0.25. In the first landing the same trial moved v
-to +40 mV with the same trim array and search, so this landing reversed
-either the trim's effect on v or the decision. It has not been traced yet.
+bits average 0.01 instead of 0.25. A run of the tt loop that saved the comparator's nodes
+shows the cause. The bit is right through phase 4, but it changes when the
+strobe falls: as fn and fp precharge, the falling one pulls its side of the
+regenerative latch down while ltail is still on, the other side (set or
+reset) pulses to about 1.1 V, and the output latch is written with that. The
+search samples the bit at the next phase-1 edge, 20 ns later, so about half
+its decisions are random. In the sign trial v was -0.1 mV (bit 0 in phase 4),
+the search read 1 and chose the sign that moves v further negative. Normal
+operation reads the bit in phase 4 only, which is why the loop still
+balances. The fix belongs in the comparator: the set and reset nodes must be
+held low, or the output latch kept from being written, before fn and fp
+start to precharge (for example strobeb-driven pull-downs on set and reset,
+or a precharge driven from a delayed strobe), and the comparator bench must
+read the bit at the next phase-1 edge as well as in phase 4.

@@ -130,9 +130,11 @@ eight calibration samples stop during start-up or calibration. Calibration
 itself now ends the wrong way: in the tt loop the first magnitude trial moved
 v from -0.1 to -40 mV and the search kept the bit, so the trim ends about 109
 LSB off and the bits average 0.01 instead of 0.25. One cal_mismatch sample
-shows the same 109 LSB. In the first landing the same trial moved v to +40 mV
-with the same trim and search, so a change of this landing reversed the
-trim's effect on v or the decision, and it has not been traced yet. The loop takes 5.5
+shows the same 109 LSB. The cause was found after the sign-off run and is not fixed
+yet: the new comparator's regenerative latch flips as fn and fp precharge at
+the falling strobe, so its output latch holds a random bit through the gap
+where the search samples it at the next phase-1 edge. Normal operation reads
+the bit in phase 4 and is not affected (see the design notes). The loop takes 5.5
 to 6 Newton iterations a point against the budget of 4. The integral branch's
 charge error misses its 0.3% row with mismatch (worst 0.99%), and the fix, a
 larger Cs with the loop filter scaled, waits for a design review. The
