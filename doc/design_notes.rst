@@ -319,3 +319,13 @@ held low, or the output latch kept from being written, before fn and fp
 start to precharge (for example strobeb-driven pull-downs on set and reset,
 or a precharge driven from a delayed strobe), and the comparator bench must
 read the bit at the next phase-1 edge as well as in phase 4.
+
+Two quick fixes were tried on a copy of the tt loop deck after the sign-off
+run, and neither is in the design. NMOS pull-downs on set and reset driven by
+strobeb made the rewrite systematic, so the bit at phase 1 was the inverse of
+the phase-4 bit in every cycle. Gating the output latch's pull-downs with the
+strobe as well still left 15 of 29 cycles rewritten, so in the solver's step
+the rewrite happens while the strobe is still high. The next attempt is a
+write window that closes before the strobe falls, or a kit flip-flop clocked
+by p4d that captures the bit in phase 4 and hands it to the search, which
+keeps the comparator out of the timing of the calibration logic.
