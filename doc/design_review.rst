@@ -218,8 +218,10 @@ README names another run.
        29 mV at the latch), a current-limited integrating stage, an output
        latch with no stack node, and p4d lengthened to 2.3 to 6.6 ns.
      - ``comparator`` at default tolerances prints midrail_bits,
-       wrong_bits, delay_ns and p4d_margin_ns. ``loop`` prints midrail_bits
-       and bit_errors.
+       wrong_bits, delay_ns and p4d_margin_ns (0, 0, 1.02 to 1.41 ns, 1.29 to
+       5.21 ns). ``loop`` prints midrail_bits and bit_errors. Open: the new
+       latch rewrites its output at the falling strobe, so the search reads
+       random decisions at phase 1 (see the design notes).
    * - L5
      - The stator pull-downs leaked 1.5 nA each at fast_hot into the
        summing nodes in normal operation only.

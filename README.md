@@ -33,9 +33,10 @@ All figures below come from simulation of the schematic (hand-written SPICE
 with junction areas and estimated wire loads). Nothing is drawn or extracted
 yet, and the real-number model is not built yet. Unless a row says otherwise,
 the figures come from one clean-clone run of `bash .ci/run` (the sign-off run
-`signoff run signoff/ashcap.toml`) on commit 18dd3be (circuits and benches as in this commit). The corners are tt
-(1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and fast_hot
-(ff, 1.32 V, 85 C, res and cap bcs).
+`signoff run signoff/ashcap.toml`) on commit 18dd3be, whose circuits and
+benches are the ones committed here. The corners are tt (1.2 V, 27 C),
+slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and fast_hot (ff, 1.32 V,
+85 C, res and cap bcs).
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -83,7 +84,9 @@ Other block figures (schematic, same run unless named).
 
 The crossed corners (fast and hot at low supply, transistors against the
 opposite passives, sf and fs) are in `doc/crossed_corners.rst`. Every block
-row holds there except one void `int_loop` run at sf.
+row holds there except three runs that stop or are void (`int_loop` at sf,
+`comparator` at slow_cold_bcs, `trim_steps` at fs), and at fast and hot with
+the low supply the comparator's preamplifier loses most of its gain.
 
 The plot `doc/loop_tt.png` is still the typical run of the first landing
 (commit d81b879), from before the changes above. It shows the eight
@@ -101,7 +104,6 @@ shared the machine are marked loaded.
 | Bench | CPU a run | Runs a sign-off |
 |---|---|---|
 | loop, 400 cycles | stops in every corner; 80 cycles at tt took 497 s loaded (6.2 s a cycle), so 400 cycles would take about 40 min | 3 |
-| loop, 80 cycles at tt, loaded | 497 s (6.2 s a cycle) | |
 | cal_mismatch, one sample | about 7 min when it runs through | 8 |
 | int_loop | 480 to 545 s | 3 |
 | int_charge | about 110 s | 19 |
