@@ -329,3 +329,10 @@ the rewrite happens while the strobe is still high. The next attempt is a
 write window that closes before the strobe falls, or a kit flip-flop clocked
 by p4d that captures the bit in phase 4 and hands it to the search, which
 keeps the comparator out of the timing of the calibration logic.
+
+The calibration sweep (``make cal-sweep``, the nominal circuit at tt with an
+offset capacitor at sp) shows the same failure. With 0, +40 and +80 fF the
+residual v after calibration was +79, -110 and -140 mV, that is 99 to 175 fF
+or 120 to 210 LSB, where half an LSB is what the trim's resolution explains.
+The runs at -40 and -80 fF stopped with "timestep too small" during start-up
+and calibration.

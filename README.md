@@ -132,7 +132,8 @@ eight calibration samples stop during start-up or calibration. Calibration
 itself now ends the wrong way: in the tt loop the first magnitude trial moved
 v from -0.1 to -40 mV and the search kept the bit, so the trim ends about 109
 LSB off and the bits average 0.01 instead of 0.25. One cal_mismatch sample
-shows the same 109 LSB. The cause was found after the sign-off run and is not fixed
+shows the same 109 LSB, and `make cal-sweep` (offsets of -80 to +80 fF at sp,
+tt) left 120 to 210 LSB after calibration where it ran through. The cause was found after the sign-off run and is not fixed
 yet: the new comparator's regenerative latch flips as fn and fp precharge at
 the falling strobe, so its output latch holds a random bit through the gap
 where the search samples it at the next phase-1 edge. Normal operation reads
