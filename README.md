@@ -113,9 +113,10 @@ shared the machine are marked loaded.
 | cint_loop, cint_noise, bias_start | under 12 s each | 3, 3, 6 |
 
 Summed, one sign-off would be about 255 CPU-min if every run went through,
-against the aim of 150. A clean-clone `bash .ci/run` of the final commit took 1671 s (28 min) of wall
-time on this machine with nothing else running (8 cores); the loop runs stop
-early, so a run in which they go through will take longer. On a 2-core machine the loop runs set the time, and the
+against the aim of 150. A clean-clone `bash .ci/run` of the final commit took
+1671 s (28 min) of wall time on this machine with nothing else running
+(8 cores). The loop runs stop early, so a run in which they go through will
+take longer. On a 2-core machine the loop runs set the time, and the
 sign-off would need about 130 minutes, over CI's 120, once the loops run
 through.
 
