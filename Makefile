@@ -4,7 +4,7 @@ BUILD := build
 CONFIG := signoff/ashcap.toml
 LOOP_RUN := $(BUILD)/signoff/ashcap.sim.loop/spec/loop/tt
 
-.PHONY: all cosim loop test crossed cal-sweep clean
+.PHONY: all cosim loop test crossed cal-sweep layout clean
 
 all: cosim
 
@@ -16,14 +16,14 @@ $(BUILD)/cosim/sar_calibration.vvp: rtl/sar_calibration.sv
 	iverilog -g2012 -o $@ $<
 
 # main job: the typical 400-cycle run and its plot
-loop: cosim
+loop: cosim layout
 	sh scripts/install_packages.sh
 	signoff sim $(CONFIG) loop --corner tt | tee $(BUILD)/loop_tt.log
 	gnuplot -e "datafile='$(LOOP_RUN)/loop_cycles.txt'; pngfile='$(BUILD)/loop_tt.png'" scripts/loop_plot.gp
 	@echo "plot: $(BUILD)/loop_tt.png"
 
 # the test command: sign-off of every configuration, then the open items
-test: cosim
+test: cosim layout
 	@status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -33,15 +33,26 @@ test: cosim
 	exit $$status
 
 # crossed corners, outside CI; doc/crossed_corners.rst holds the table
-crossed: cosim
+crossed: cosim layout
 	@status=0; signoff run signoff/crossed/ashcap_crossed.toml || status=$$?; \
 	cat $(BUILD)/signoff/ashcap_crossed/spec/table.md; exit $$status
 
 # calibration over the trim range, nominal circuit at tt
-cal-sweep: cosim
+cal-sweep: cosim layout
 	@status=0; signoff sim $(CONFIG) cal_mismatch --corner tt --samples 0 \
 	  --at offset_ff=-80,-40,0,40,80 > $(BUILD)/cal_sweep.log 2>&1 || status=$$?; \
 	cat $(BUILD)/cal_sweep.log; exit $$status
+
+# charge-integrator cells, drawn by one Magic script
+# Magic exits 0 even when the script stops on an error, so the GDS files are
+# removed first and must be there again at the end.
+layout:
+	rm -f $(BUILD)/gds/cint_ota.gds $(BUILD)/gds/cint_switches.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  layout/cint.tcl < /dev/null
+	@for cell in cint_ota cint_switches; do \
+	  test -s $(BUILD)/gds/$$cell.gds || { echo "no $(BUILD)/gds/$$cell.gds"; exit 1; }; \
+	done
 
 clean:
 	rm -rf $(BUILD)

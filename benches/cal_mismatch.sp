@@ -1,19 +1,23 @@
 ashcap cal_mismatch: offset left after power-up calibration, with mismatch
-* The supply ramps up, pgood follows at 90% of vdd, the search runs, and six
-* cycles after cal_done the residual is read at the charge integrator output
-* with the sensor clamped at centre and the feedback reference at 0 V.
+* The search runs from power-good, and right after cal_done the residual is
+* read at the charge integrator output with the sensor clamped at centre and
+* the feedback reference at 0 V.
 
 .include benches/clock.spice
 .include benches/references.spice
 .include benches/sensor.spice
 .include cells/ashcap_axis.spice
 
-.param tcycle=6.666667u tramp=10u
-.param tpgood={0.9*tramp}
+.param tcycle=6.666667u tslot=1.666667u
+.param tpgood=8u
 
-vsupply supply 0 pwl(0 0 {tramp} {vdd})
-rsupply supply vdd 1
-xclock phi1 phi2 phi3 phi4 bench_clock vhigh={vdd}
+* start-up as in the loop bench
+* A 100 ns supply ramp with uic, the phases one cycle later and pgood after
+* the first phi1 edge. A 10 us ramp with the phases running through it stopped
+* the solver in most mismatch samples, and so did a ramp through a 1 ohm source
+* resistance, so the source drives vdd directly.
+vsupply vdd 0 pwl(0 0 100n {vdd})
+xclock phi1 phi2 phi3 phi4 bench_clock vhigh={vdd} tstart={4*tslot}
 xref vrl vrh vfb vcmc vcm bench_references vfb=0
 vpgood pgood_source 0 pwl(0 0 {tpgood} 0 {tpgood+5n} {vdd})
 rpgood pgood_source pgood 200
@@ -39,9 +43,13 @@ ccal_done cal_done 0 20f
 * rshunt puts 1e12 ohm from every node to ground for the floating capacitor
 * plates. Both sides of each differential pair leak alike, so only the
 * differential voltage (under 1 mV here) leaks, well under 0.01 aC a cycle.
-.options method=trap rshunt=1e12
+* chgtol is a tenth of ngspice's default. At the default, a latch node of a few
+* femtofarads could swing a full volt in one 1 ns step across a phase edge
+* without failing the truncation test, and the comparator's output latch was
+* seen to flip that way before the strobe, after which the solver stopped.
+.options method=trap rshunt=1e12 chgtol=1e-15
 .save v(cal_done) v(vdd) v(xaxis.vp) v(xaxis.vn) @accept @totiter
-.tran 20n {tpgood + 67*tcycle} 0 200n
+.tran 20n {tpgood + 67*tcycle} 0 200n uic
 
 .control
 * ngspice cuts trtol to 1 for the XSPICE bridges of the calibration logic;
@@ -62,7 +70,7 @@ echo "points_per_cycle = $&points_per_cycle"
 echo "iterations_per_point = $&iterations_per_point"
 
 let vdiff_wave = v(xaxis.vp) - v(xaxis.vn)
-meas tran vddv avg v(vdd) from=20u to=30u
+meas tran vddv avg v(vdd) from=3u to=4u
 let half = vddv/2
 meas tran tcaldone when v(cal_done)=$&half rise=1
 let first = ceil((tcaldone - 10e-9)/$tcycle) + 1

@@ -52,7 +52,7 @@ xint vp vn yp yn p1b p2b p3b p4d int_reset int_resetb cal calb vcm ib_int vdd 0 
 
 * The comparator loads y. Its decision is left unused, so the feedback follows
 * the bench bit and the stators switch the same way at every corner.
-xcmp yn yp bit_unused bitb_unused p4 ib_cmp vdd 0 comparator
+xcmp yn yp bit_unused bitb_unused p4 p4d ib_cmp vdd 0 comparator
 
 * The run starts from the supply ramp with uic. A DC operating point of this
 * network is not defined, since most switched nodes float in every phase.

@@ -56,7 +56,7 @@ xcwyp yp 0 cparasitic c=20f
 xcwyn yn 0 cparasitic c=20f
 
 * bit = 1 when yn > yp, as the loop reads it
-xdut yn yp bit bitb p4 ib_cmp vddcmp 0 comparator
+xdut yn yp bit bitb p4 p4d ib_cmp vddcmp 0 comparator
 
 * time points for the timing run
 * At the default charge tolerance the solver crosses a strobe edge in steps of
@@ -96,6 +96,7 @@ let vhalf = v(vdd)[0]/2
 let ys = vector(89)
 let bits = vector(89)
 let midrail = 0
+let unheld = 0
 let n = 0
 while n < 89
   let index = floor((n*tc + 0.75*tc)/20n + 0.5)
@@ -105,9 +106,17 @@ while n < 89
   if abs(bits[n] - vhalf) < 0.8*vhalf
     let midrail = midrail + 1
   end
+  let index = floor((n*tc + 1.125*tc)/20n + 0.5)
+  if (v(bit)[index] > vhalf) ne (bits[n] > vhalf)
+    let unheld = unheld + 1
+  end
   let n = n + 1
 end
 echo "midrail_bits = $&midrail"
+
+* The search reads the bit at the next rising phase 1, so the bit must hold
+* from the end of phase 4 to the middle of the next phase 1.
+echo "unheld_bits = $&unheld"
 
 * y at which the bit flips on the way down and on the way up
 let ydown = 1

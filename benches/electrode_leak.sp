@@ -1,6 +1,6 @@
 electrode_leak: leakage of the stator and electrode devices into the summing nodes
-* The charge is counted from the static terminal currents of the devices on the stator and
-* electrode nodes, because the sense charge on sp and sn (about 0.8 pC a cycle) would swamp it.
+* The sense charge (about 0.8 pC a cycle) would swamp the leakage, so we read the leakage from
+* the drift of v = vp - vn while it flows onto Cf, and refer v to charge with a known step.
 
 .include benches/clock.spice
 .include benches/references.spice
@@ -45,16 +45,21 @@ xci rotor stator_top stator_bottom sp sn vp vn vrl vrh vfb vcmc ib_cint
 + stator_link electrode_reset cal calb chop chopb vdd 0 charge_integrator
 xtrim sp sn t7 t6 t5 t4 t3 t2 t1 t0 p1 p2 vrl vrh vdd 0 trim_array
 xint vp vn yp yn p1b p2b p3b p4d int_reset int_resetb cal calb vcm ib_int vdd 0 loop_integrator
-xcmp yn yp bit_unused bitb_unused p4 ib_cmp vdd 0 comparator
+xcmp yn yp bit_unused bitb_unused p4 p4d ib_cmp vdd 0 comparator
+
+* charge step for the integrator gain, 4 fC into sp and out of sn in phase 2 of cycle 4
+* The step comes after everything else is measured, because any new breakpoint moves the
+* time grid and with it the stator levels that stator_ns reads. The sources are ideal, so
+* the 10 fF on each summing node adds no charge outside the step.
+vstepp stepp 0 pwl(0 0 {ncycles*tcycle+tslot+800n} 0 {ncycles*tcycle+tslot+810n} 0.4)
+vstepn stepn 0 pwl(0 0 {ncycles*tcycle+tslot+800n} 0 {ncycles*tcycle+tslot+810n} -0.4)
+cstepp stepp sp 10f
+cstepn stepn sn 10f
 
 * The run starts from zero with uic, since most switched nodes float in every phase.
 .options method=trap
-.save v(stator_top) v(stator_bottom) v(p4d) v(vdd)
-+ @n.xci.xsw.xftp.nsg13_lv_pmos[ide] @n.xci.xsw.xftn.nsg13_lv_nmos[ide] @n.xci.xsw.xpst.nsg13_lv_nmos[ide]
-+ @n.xci.xsw.xrep.nsg13_lv_nmos[ide] @n.xci.xsw.xldt.nsg13_lv_nmos[ide]
-+ @n.xci.xsw.xfbp.nsg13_lv_pmos[ide] @n.xci.xsw.xfbn.nsg13_lv_nmos[ide] @n.xci.xsw.xpsb.nsg13_lv_nmos[ide]
-+ @n.xci.xsw.xren.nsg13_lv_nmos[ide] @n.xci.xsw.xldb.nsg13_lv_nmos[ide]
-.tran 20n {ncycles*tcycle} 0 20n uic
+.save v(stator_top) v(stator_bottom) v(p4d) v(vdd) v(vp) v(vn)
+.tran 20n {ncycles*tcycle+2*tslot} 0 20n uic
 
 .control
 set num_threads=1
@@ -62,31 +67,67 @@ run
 let tc = 6.666667e-6
 let slot = 1.666667e-6
 
-* current drawn from each side, every device counted at its stator or electrode terminal
-let itop = @n.xci.xsw.xftp.nsg13_lv_pmos[ide] + @n.xci.xsw.xftn.nsg13_lv_nmos[ide]
-+ + @n.xci.xsw.xpst.nsg13_lv_nmos[ide] + @n.xci.xsw.xrep.nsg13_lv_nmos[ide]
-+ + @n.xci.xsw.xldt.nsg13_lv_nmos[ide]
-let ibottom = @n.xci.xsw.xfbp.nsg13_lv_pmos[ide] + @n.xci.xsw.xfbn.nsg13_lv_nmos[ide]
-+ + @n.xci.xsw.xpsb.nsg13_lv_nmos[ide] + @n.xci.xsw.xren.nsg13_lv_nmos[ide]
-+ + @n.xci.xsw.xldb.nsg13_lv_nmos[ide]
+let v_diff = v(vp) - v(vn)
 
-* charge put on sp and sn from the end of phase 1 to the end of phase 3, over the last two
-* cycles, one of each bit
-let ta = 2*tc + slot
-let tb = 2*tc + 3*slot
-let tc2 = 3*tc + slot
-let td = 3*tc + 3*slot
-meas tran qtop_a integ itop from=$&ta to=$&tb
-meas tran qtop_b integ itop from=$&tc2 to=$&td
-meas tran qbottom_a integ ibottom from=$&ta to=$&tb
-meas tran qbottom_b integ ibottom from=$&tc2 to=$&td
-let q_top_fc = -1e15*(qtop_a + qtop_b)/2
-let q_bottom_fc = -1e15*(qbottom_a + qbottom_b)/2
-let q_diff_fc = q_top_fc - q_bottom_fc
-meas tran q_pulldown_a integ @n.xci.xsw.xftn.nsg13_lv_nmos[ide] from=$&ta to=$&tb
-meas tran q_pullup_a integ @n.xci.xsw.xftp.nsg13_lv_pmos[ide] from=$&ta to=$&tb
-echo q_top_fc = $&q_top_fc
-echo q_bottom_fc = $&q_bottom_fc
+* drift of v in the quiet part of phases 2, 3 and 4, cycles 2 and 3, one of each bit
+* Each window starts 400 ns into its phase, once the OTA has settled from the edge, and
+* its slope is the difference of the means of its two halves.
+let early = 400e-9
+let late = slot - 50e-9
+let half = (late - early)/2
+let a1 = 2*tc + slot + early
+let a2 = 2*tc + 2*slot + early
+let a3 = 2*tc + 3*slot + early
+let a4 = 3*tc + slot + early
+let a5 = 3*tc + 2*slot + early
+let a6 = 3*tc + 3*slot + early
+let m1 = a1 + half
+let m2 = a2 + half
+let m3 = a3 + half
+let m4 = a4 + half
+let m5 = a5 + half
+let m6 = a6 + half
+let b1 = m1 + half
+let b2 = m2 + half
+let b3 = m3 + half
+let b4 = m4 + half
+let b5 = m5 + half
+let b6 = m6 + half
+meas tran v1_early avg v_diff from=$&a1 to=$&m1
+meas tran v1_late avg v_diff from=$&m1 to=$&b1
+meas tran v2_early avg v_diff from=$&a2 to=$&m2
+meas tran v2_late avg v_diff from=$&m2 to=$&b2
+meas tran v3_early avg v_diff from=$&a3 to=$&m3
+meas tran v3_late avg v_diff from=$&m3 to=$&b3
+meas tran v4_early avg v_diff from=$&a4 to=$&m4
+meas tran v4_late avg v_diff from=$&m4 to=$&b4
+meas tran v5_early avg v_diff from=$&a5 to=$&m5
+meas tran v5_late avg v_diff from=$&m5 to=$&b5
+meas tran v6_early avg v_diff from=$&a6 to=$&m6
+meas tran v6_late avg v_diff from=$&m6 to=$&b6
+let drift_2 = (v1_late - v1_early) + (v4_late - v4_early)
+let drift_3 = (v2_late - v2_early) + (v5_late - v5_early)
+let drift_4 = (v3_late - v3_early) + (v6_late - v6_early)
+
+* integrator gain, mV of v per fC of differential charge on sp and sn
+* Cycle 4 has the bit of cycle 2, so the drift of its first window is taken out of the step.
+let tstep = 4*tc + slot + 800e-9
+let tstep_before = tstep - 20e-9
+let tstep_after = tstep + 500e-9
+meas tran v_before find v_diff at=$&tstep_before
+meas tran v_after find v_diff at=$&tstep_after
+let mv_per_fc = 1e3*(v_after - v_before - (v1_late - v1_early)*(tstep_after - tstep_before)/half)/8
+echo mv_per_fc = $&mv_per_fc
+
+* charge over the whole of phases 2 and 3, averaged over the two cycles
+* The electrodes are cut from sp and sn in phase 4, so its drift holds only the other leaks
+* onto the summing nodes (reset and CDS switches, OTA input, trim array), which stay as they
+* are in phases 2 and 3 and are taken out. The gain in phase 4 is up to 8% higher without the
+* sensor on sp and sn, so up to that share of those leaks is left in the figure.
+* The rate is taken to hold through the edges as well. The charge that the switches move at
+* the edges is left out, since it is not leakage.
+let dv_cycle = slot*(drift_2 + drift_3 - 2*drift_4)/(2*half)
+let q_diff_fc = 1e3*dv_cycle/mv_per_fc
 echo q_diff_fc = $&q_diff_fc
 
 * 1% of full scale is 3.2 fF of differential sense capacitance, 1.28 fC at vs = 0.40 V

@@ -39,7 +39,7 @@ xlogic phi1 phi2 phi3 phi4 bit cal_in chop_in int_reset_in
 xdut vp vn yp yn p1b p2b p3b p4d int_reset int_resetb cal calb vcm ib_int vdd 0 loop_integrator
 * The comparator loads y with its strobe held low. With v at zero y rests near zero, and a
 * latch strobed on a balanced input stopped the solver on the phase 4 edge.
-xcmp yn yp bit bitb 0 ib_cmp vdd 0 comparator
+xcmp yn yp bit bitb 0 0 ib_cmp vdd 0 comparator
 
 .control
 set num_threads=1

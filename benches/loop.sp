@@ -21,12 +21,15 @@ ashcap loop: whole axis on transistors, 400 cycles at +0.5 g from power-good
 .csparam vfb_level={vfb_bench}
 
 * start-up
-* The axis starts from a 0.5 us supply ramp with uic, because the operating
+* The axis starts from a 100 ns supply ramp with uic, because the operating
 * point with the supply already up fails at tt and slow_cold. The phases start
 * one cycle later, after the bias has settled: at slow_cold, phases running
 * through the ramp stopped the solver before the first cycle was over. pgood
 * rises after the first phi1 edge, which is what resets the calibration logic.
-vdd vdd 0 pwl(0 0 0.5u {vdd})
+* Ramps of 0.5 and 2 us stopped the solver where the logic wakes up, with vdd
+* near 0.4 V, because steps of up to 200 ns let many gates regenerate inside
+* one step. A 100 ns ramp puts the wake-up in the short steps after its corner.
+vdd vdd 0 pwl(0 0 100n {vdd})
 xclock phi1 phi2 phi3 phi4 bench_clock vhigh={vdd} tstart={4*tslot}
 xref vrl vrh vfb vcmc vcm bench_references vfb={vfb_bench}
 vpgood pgood_source 0 pwl(0 0 {tpgood} 0 {tpgood+5n} {vdd})
@@ -45,7 +48,11 @@ ccal_done cal_done 0 20f
 * voltage leaks: up to about 50 mV on the floating lead plates for 5 us, 0.25 aC a
 * cycle, which is 0.02% of the 1.34 fC that the integral branch carries a
 * cycle at full scale.
-.options method=trap rshunt=1e12
+* chgtol is a tenth of ngspice's default. At the default, a latch node of a few
+* femtofarads could swing a full volt in one 1 ns step across a phase edge
+* without failing the truncation test, and the comparator's output latch was
+* seen to flip that way before the strobe, after which the solver stopped.
+.options method=trap rshunt=1e12 chgtol=1e-15
 
 * solver counts are saved with the waveforms: @accept and @totiter are running totals
 .save v(bitstream) v(cal_done) i(vdd) v(vdd) v(xaxis.sp) v(xaxis.sn)
@@ -72,7 +79,7 @@ let iterations = v(@totiter)
 let npoints = length(time)
 let tran_points = accepted[npoints - 1] - accepted[0]
 let tran_iterations = iterations[npoints - 1] - iterations[0]
-let points_per_cycle = tran_points/ncycles
+let points_per_cycle = tran_points/(time[npoints - 1]/$tcycle)
 let iterations_per_point = tran_iterations/tran_points
 echo "points_per_cycle = $&points_per_cycle"
 echo "iterations_per_point = $&iterations_per_point"
@@ -84,11 +91,15 @@ let vg_cint = v(xaxis.sp) - v(xaxis.sn)
 let vg_loop = v(xaxis.xloop.sump) - v(xaxis.xloop.sumn)
 
 * supply and calibration
-meas tran vddv avg v(vdd) from=1u to=2u
+meas tran vddv avg v(vdd) from=3u to=4u
 let half = vddv/2
 meas tran tcaldone when v(cal_done)=$&half rise=1
-let cal_done_cycle = ceil((tcaldone - tpgood_at)/$tcycle)
-echo "cal_done_cycle = $&cal_done_cycle"
+let cal_cycles_from_pgood = ceil((tcaldone - tpgood_at)/$tcycle)
+echo "cal_cycles_from_pgood = $&cal_cycles_from_pgood"
+
+* bench cycle k runs from k tcycle, as does the clock's, which starts one
+* whole cycle late, so this is the index of the cycle in which cal_done rose
+let cal_done_cycle = floor(tcaldone/$tcycle)
 
 * one sample a cycle: the bit in phase 4, v and y held at the end of phase 3,
 * and the highest level of each stator in phase 4

@@ -63,12 +63,15 @@ xtrim sp sn t7 t6 t5 t4 t3 t2 t1 t0 phi1 phi2 vrl vrh vdd vss trim_array
 set num_threads=1
 run
 
+* end of the run, kept as a variable because linearize opens a new plot
+let tend = time[length(time) - 1]
+set tend = "$&tend"
+
 * charge meters on a 10 ns grid
 * Every sampling point lies in a 20 ns gap between phases, where nothing moves.
 linearize v(qp) v(qn)
 let qp = v(qp)
 let qn = v(qn)
-let points = length(qp)
 let tcycle = 6.666667e-6
 let grid = 10e-9
 let count = 256
@@ -78,9 +81,9 @@ let qsn = vector(count)
 let qhold = vector(count)
 
 * charge in phase 2 and in phases 3 and 4 of every cycle
-* A run that stopped early leaves too few points and prints no figures.
-let last = floor(((count + 1)*tcycle)/grid + 0.5)
-if points > last
+* A run that stopped early prints no figures. Its linearized vectors still
+* reach the stop time, so the check is on the last solver point.
+if $tend > (count + 1)*tcycle
   let n = 0
   while n < count
     let start = floor(((n + 1.25)*tcycle)/grid + 0.5)

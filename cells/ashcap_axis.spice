@@ -25,7 +25,7 @@ xtrim sp sn t7 t6 t5 t4 t3 t2 t1 t0 p1 p2 vrl vrh vdd vss trim_array
 * The comparator takes yn on its positive input, so bit = 1 when v > 0, which
 * is the mass pushed toward stator_bottom, and phase 4 then pulls on stator_top.
 xloop vp vn yp yn p1b p2b p3b p4d int_reset int_resetb cal calb vcm ib_int vdd vss loop_integrator
-xcmp yn yp bit bitb p4 ib_cmp vdd vss comparator
+xcmp yn yp bit bitb p4 p4d ib_cmp vdd vss comparator
 xcw_yp yp vss cparasitic c=10f
 xcw_yn yn vss cparasitic c=10f
 xcw_bit bit vss cparasitic c=10f

@@ -88,23 +88,4 @@ xcxhp cx_drive p1b vrh vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=
 xcxln cx_drive p2 vrl vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 xcxlp cx_drive p2b vrl vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 
-* wire loads
-xcw_sp sp vss cparasitic c=15f
-xcw_sn sn vss cparasitic c=15f
-xcw_gp gp vss cparasitic c=5f
-xcw_gn gn vss cparasitic c=5f
-xcw_vp vp vss cparasitic c=20f
-xcw_vn vn vss cparasitic c=20f
-xcw_st stator_top vss cparasitic c=50f
-xcw_sb stator_bottom vss cparasitic c=50f
-xcw_rotor rotor vss cparasitic c=50f
-xcw_et electrode_top vss cparasitic c=10f
-xcw_eb electrode_bottom vss cparasitic c=10f
-xcw_dt dummy_top vss cparasitic c=5f
-xcw_db dummy_bottom vss cparasitic c=5f
-xcw_d1 dummy1 vss cparasitic c=10f
-xcw_d2 dummy2 vss cparasitic c=10f
-xcw_rd rotor_drive vss cparasitic c=20f
-xcw_dr dummy_rotor vss cparasitic c=20f
-xcw_cx cx_drive vss cparasitic c=20f
 .ends cint_switches

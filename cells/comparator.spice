@@ -1,6 +1,6 @@
 * comparator: three-stage preamplifier, double-tail latch and set-reset output latch
 
-.subckt comparator inp inn bit bitb strobe ib_cmp vdd vss
+.subckt comparator inp inn bit bitb strobe done ib_cmp vdd vss
 
 * bias mirror
 xmref ib_cmp ib_cmp vss vss sg13_lv_nmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
@@ -63,22 +63,30 @@ xmlnb reset set vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.
 xmrla set fn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmrlb reset fp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* output latch, holds the bit while the latch is reset
-* Single devices only, so no stack node floats. A keeper PMOS outdrives a
-* pull-down with half a supply on its gate, so a latch left near its balanced
-* point keeps the previous bit instead of pulling both sides to mid-rail.
-xmsetdn holdb set vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmresetdn hold reset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmkeepap hold holdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmkeepan hold holdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmkeepbp holdb hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmkeepbn holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* output latch, written only between the strobe and done
+* done is the phase logic's p4d, which rises after every decision. The
+* regenerative latch can flip again as the strobe falls, and the solver has
+* shown it doing so while the strobe was still high, so the window closes on
+* done, not on the strobe. The bit then holds from the decision to the next
+* strobe, for the feedback, the bitstream and the search alike.
+* With only gate loads on hold and holdb, the solver flipped this latch too, in
+* one 1 ns step across the falling strobe at slow_cold, with both of its inputs
+* high. A few femtofarads moved by a volt stay under the charge tolerance, so
+* nothing rejected the step. With 20 fF on each side every bit held.
+xcapture capture strobeb done vdd vss sg13g2_nor2_1
+xsetgate set_n set capture vdd vss sg13g2_nand2_1
+xresetgate reset_n reset capture vdd vss sg13g2_nand2_1
+xholdgate hold set_n holdb vdd vss sg13g2_nand2_1
+xholdbgate holdb reset_n hold vdd vss sg13g2_nand2_1
+xchold hold vss cap_cmim w=3.65u l=3.65u $ 20 fF
+xcholdb holdb vdd cap_cmim w=3.65u l=3.65u $ to vdd, so the latch powers up with bit = 0
 xbuf bit holdb vdd vss sg13g2_inv_1
 xbufb bitb hold vdd vss sg13g2_inv_1
 
 * wire loads
 xcwib ib_cmp vss cparasitic c=20f
 xcwstrobe strobe vss cparasitic c=10f
+xcwdone done vss cparasitic c=5f
 xcwfn fn vss cparasitic c=3f
 xcwfp fp vss cparasitic c=3f
 xcwset set vss cparasitic c=3f

@@ -8,6 +8,13 @@
 xarm armed armedb p1 vdd vss sg13g2_nor2_1
 xarmb armedb armed p2 vdd vss sg13g2_nor2_1
 
+* latch loads
+* Unloaded, the latch flipped in 0.4 ns, inside one solver step on the phase 2
+* edge, and at fs the Newton iterates of the gating stacks ran away and stopped
+* the run. The loads spread the flip over about 2 ns and many steps.
+xcarm armed vss cap_cmim w=8.16u l=8.16u $ 100 fF, four times the gates on armed, 2 ns flip against the 60 ns the plates have
+xcarmb armedb vss cap_cmim w=8.16u l=8.16u $ 100 fF, so both halves of the latch are slowed alike
+
 * bit gating, low drives the plate to vrh
 * The code may change in phase 1, while every plate is held at vrl.
 xg0 g0 t0 armed vdd vss sg13g2_nand2_1

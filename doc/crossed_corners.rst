@@ -47,11 +47,15 @@ limit where the specification has none.
 Results
 -------
 
-All figures are from the schematic. The block rows come from one ``make
-crossed`` run (``signoff run signoff/crossed/ashcap_crossed.toml``) of the
-circuit as committed with the bias-line decoupling, and the comparator and
-trim rows from ``signoff sim signoff/crossed/ashcap_crossed.toml BENCH
---corner CORNER`` on the same circuit, after those rows were added.
+All figures are from the schematic. The comparator, trim, ``int_loop`` and
+bias rows come from ``signoff sim signoff/crossed/ashcap_crossed.toml BENCH
+--corner CORNER`` on the circuit as committed here (comparator with its
+capture window, trim array with its loaded arm latch, ``int_loop`` with its
+nodesets). The charge-integrator rows (ota_pm, ota_settle, noise, int_charge,
+electrode_leak) are from the earlier ``make crossed`` run, on the schematic
+with estimated wire loads, before the charge integrator was drawn. They were
+not run again on the extracted layout, and electrode_leak was then counted
+with the older device-current method.
 
 .. list-table::
    :header-rows: 1
@@ -68,19 +72,19 @@ trim rows from ``signoff sim signoff/crossed/ashcap_crossed.toml BENCH
      - 1.72
      - 1.69
      - 1.97
-   * - ota_pm (55 deg)
+   * - ota_pm (55 deg), earlier run
      - 96.3
      - 94.3
      - 94.2
      - 93.7
      - 93.7
-   * - ota_settle (500 ns)
+   * - ota_settle (500 ns), earlier run
      - 134
      - 199
      - 184
      - 186
      - 188
-   * - noise (1.0 uV/rtHz)
+   * - noise (1.0 uV/rtHz), earlier run
      - 0.68
      - 0.53
      - 0.72
@@ -90,44 +94,44 @@ trim rows from ``signoff sim signoff/crossed/ashcap_crossed.toml BENCH
      - 67.6
      - 62.2
      - 75.2
-     - run void
+     - 68.8
      - 66.3
-   * - int_charge (0.3%)
+   * - int_charge (0.3%), earlier run
      - 3.0e-5
      - 5.2e-5
      - 3.5e-5
      - 2.8e-5
      - 1.3e-5
-   * - electrode_leak (0.15%)
+   * - electrode_leak (0.15%), earlier run
      - 1.1e-5
      - 2e-10
      - 2.6e-6
      - 1.6e-8
      - 5.9e-9
-   * - comparator wrong and mid-rail bits (0)
-     - 0, 0
+   * - comparator wrong, mid-rail and unheld bits (0)
+     - 0, 0, 0
      - run stops
-     - 0, 0
-     - 0, 0
-     - 0, 0
+     - 0, 0, 0
+     - run stops
+     - 0, 0, 0
    * - comparator p4d margin (0.5 ns)
-     - 2.22
+     - 2.25
      - run stops
-     - 1.36
-     - 2.57
-     - 2.33
+     - 1.38
+     - run stops
+     - 2.36
    * - trim range (93 fF)
      - 94.4
      - 94.3
      - 114.2
      - 104.3
-     - run stops
+     - 104.3
    * - smallest trim step (0.5 LSB)
      - 0.999
      - 0.956
      - 0.992
-     - 0.960
-     - run stops
+     - 0.996
+     - 0.995
 
 The 1 ms ramp gives 0 us of bias settling at every crossing, because the bias
 is up before the supply reaches 90%.
@@ -135,22 +139,28 @@ is up before the supply reaches 90%.
 What failed
 -----------
 
-Three runs stopped or were void, and one block lost most of its gain.
+Two comparator runs stop, and one block loses most of its gain.
 
-- At sf two of the 21 operating points of the ``int_loop`` AC part did not
-  converge ("timestep too small", trouble with node vcm), so the run is
-  void, although the 19 that converged give a phase margin of 68.8 deg. The
-  operating points of that deck already need gmin and source stepping at the
-  locked corners.
-- The comparator bench stopped at slow_cold_bcs at 307 us with "timestep too
-  small" (trouble with node p4), in the ramp of its input.
-- ``trim_steps`` stopped at fs at 1.10 ms (trouble with node phi1).
-- At fast_hot_low the comparator's preamplifier gave only 1.6 mV at the latch
-  for 0.1 mV, against 29 mV at every other corner, and 1.55 mV of
-  hysteresis. Its resistor-loaded stages run out of headroom with fast
-  transistors, low resistors and a 1.08 V supply. The bits were still right at
-  0.1 mV, so no row failed, but the preamplifier needs its loads or bias
-  reworked for this corner.
+- The comparator bench stops with "timestep too small" at slow_cold_bcs
+  (251.8 us, 100 ns into phase 4, where the bench swings y) and at sf
+  (258.3 us, on the rising strobe). The earlier run at
+  sf went through and the one at slow_cold_bcs stopped elsewhere, so these
+  stops move with the circuit's step history, as in the whole-axis runs (see
+  the design notes). Loading set and reset with 10 fF each made the tt run
+  stop too, so that change was not kept.
+- At fast_hot_low the comparator's preamplifier gives only 1.6 mV at the latch
+  for 0.1 mV, against 28 to 29 mV at the other corners, with 0.45 mV of
+  hysteresis and 0.2 mV of offset. Its resistor-loaded stages run out of
+  headroom with fast transistors, low resistors and a 1.08 V supply. The bits
+  are still right at 0.1 mV, so no row fails, but the preamplifier needs its
+  loads or bias reworked for this corner.
+
+Two failures of the earlier run are fixed. ``int_loop`` was void at sf,
+because its AC operating points needed gmin and source stepping, which
+diverged there; it now starts them from nodesets taken from a settling run.
+``trim_steps`` stopped at fs, because the trim array's arm latch flipped inside
+one solver step; its outputs now carry 100 fF each. Both are in the design
+notes.
 
 Each failed row is listed in ``signoff/pending`` under ``ashcap_crossed``.
 The whole-axis loop and the calibration bench were not run at the crossings.

@@ -288,47 +288,114 @@ T-switch whose middle node is held at vrl while it is off. The 0.14 fC a side
 that is left is junction leakage of the vfb PMOS, which the kit model draws
 without mismatch, and the stator still reaches vss or vfb within 24 ns.
 
-Whole-axis stops that remain
+Once the charge integrator was drawn, the bench could no longer count the
+current of single devices, because the extracted netlist renumbers them. It
+now reads the drift of vp - vn in the quiet part of phases 2, 3 and 4, takes
+out the phase-4 drift (the electrodes are cut from sp and sn then), and refers
+the rest to charge with a 4 fC step injected after everything else is
+measured. A 5 GOhm test resistor from stator_top to ground was read within
+1.2% at fast_hot and 0.5% at tt and slow_cold. The new figure is larger than
+the old one (worst 0.106% of full scale over eight fast_hot samples on the
+extracted netlist, against 0.0015%), because it also counts the gate current
+of the switches that are on in phases 2 and 3 (the electrode switches and the
+stator link, 150 to 320 pA each at fast_hot), which the device list never
+held. It is still inside the row's 0.15%.
+
+Whole-axis stops
+----------------
+
+The 400-cycle loop and the cal_mismatch samples stopped with "timestep too
+small" at different cycles for any change of step history. Three causes were
+found and fixed, and the stops that remain are listed in ``signoff/pending``.
+
+The kit's MOS model, loaded through OSDI, has no voltage limiting, and after a
+rejected step ngspice retries from the last Newton iterate rather than from
+the last good point. A latch that flips inside one step can send the iterates
+of its neighbours to kilovolts and then to NaN, after which no step size
+converges. The node that ngspice names is only the first one in its list
+(phi1 and vcm were named, and neither was involved). In ``trim_steps`` at fs
+the trim array's arm latch flipped in 0.4 ns inside a 1.15 ns step; 100 fF MIM
+loads on armed and armedb spread the flip over about 2 ns and 17 steps, and
+the same bench ran through in 10 of 10 step-history variants (3 of 6 before).
+
+With the default charge tolerance (1e-14 C), a node of a few femtofarads that
+moves a full volt in one step stays under the truncation test. In the tt loop
+the comparator's output latch flipped that way in a 0.94 ns step across the
+rising edge of phase 4, before the strobe, and the next step could not be
+solved. The whole-axis benches now run at chgtol = 1e-15, a tenth of the
+default. Over the first 30 cycles at tt this takes 318 time points and 5.9
+Newton iterations a point, against 237 and 6.7 at the default.
+
+The supply ramp was the third cause. With ramps of 0.5 and 2 us, every gate
+of the axis wakes up near vdd = 0.4 V within one step of up to 200 ns, and the
+runs stopped at 0.16 to 0.9 us at slow_cold. With a 100 ns ramp the wake-up
+falls in the short steps after the ramp's corner. All 26 start-up decks we
+tried (the loop at three corners, cal_mismatch at slow_cold, fast_hot and in
+eight tt mismatch samples, each with 20 and 100 ns ramps) ran through their
+first 12 us. The supply source drives vdd directly, because a ramp through a
+1 ohm source resistance stopped at tt as well.
+
+Operating points of int_loop
 ----------------------------
 
-These are open. In the clean-clone sign-off run the 400-cycle loop stopped
-with "timestep too small" at slow_cold in cycle 112, on the falling edge of
-phase 4 (trouble with node phi1), and at fast_hot in cycle 116, on the rising
-edge of phase 2 (cause unrecorded), both in normal operation after capture.
-Six of the eight cal_mismatch samples stopped the same way during the supply
-ramp or calibration (3 to 67 us). The stops move with anything that changes
-the step history, even the list of saved vectors, so a run that stops can
-pass once more nodes are saved. With the comparator replaced by a stub the
-start-up of the same deck ran through, and the bias decoupling above moved
-the comparator bench's stops away, so the strobe and the phase-4 edges are
-still where to look. One cal_mismatch sample (seed 1) ran through and read
-a residual of 109 LSB, and the tt loop shows the same: its first magnitude
-trial (sign 0, bit 6) moved v from -0.1 to -40 mV, y ran into the clamp at
-+400 mV, the search kept the bit, and every later bit was kept too, so the
-bits average 0.01 instead of 0.25. A run of the tt loop that saved the comparator's nodes
-shows the cause. The bit is right through phase 4, but it changes when the
-strobe falls: as fn and fp precharge, the falling one pulls its side of the
-regenerative latch down while ltail is still on, the other side (set or
-reset) pulses to about 1.1 V, and the output latch is written with that. The
-search samples the bit at the next phase-1 edge, 20 ns later, so about half
-its decisions are random. In the sign trial v was -0.1 mV (bit 0 in phase 4),
-the search read 1 and chose the sign that moves v further negative. Normal
-operation reads the bit in phase 4 only, which is why the loop still
-balances. The fix belongs in the comparator: the set and reset nodes must be
-held low, or the output latch kept from being written, before fn and fp
-start to precharge (for example strobeb-driven pull-downs on set and reset,
-or a precharge driven from a delayed strobe), and the comparator bench must
-read the bit at the next phase-1 edge as well as in phase 4.
+The 21 AC operating points of ``int_loop`` were found by gmin and source
+stepping from zero, with the whole netlist, the comparators' bistable output
+latches included, solved at every point. At sf the stepping diverged to NaN in
+several switch states, and with the present comparator it failed at slow_cold
+too. A 5 us settling run in reset, with the bench clock held off, now gives
+every node that no source fixes a starting value, and each operating point
+starts from these as nodesets and converges without stepping. The phase
+margins are unchanged and the bench takes about a third of its old CPU time.
+The nodeset list names inner nodes of comparator and phase_logic, so it must
+be written again when those cells change.
 
-Two quick fixes were tried on a copy of the tt loop deck after the sign-off
-run, and neither is in the design. NMOS pull-downs on set and reset driven by
-strobeb made the rewrite systematic, so the bit at phase 1 was the inverse of
-the phase-4 bit in every cycle. Gating the output latch's pull-downs with the
-strobe as well still left 15 of 29 cycles rewritten, so in the solver's step
-the rewrite happens while the strobe is still high. The next attempt is a
-write window that closes before the strobe falls, or a kit flip-flop clocked
-by p4d that captures the bit in phase 4 and hands it to the search, which
-keeps the comparator out of the timing of the calibration logic.
+Newton iterations a time point
+------------------------------
+
+The budget of 4 iterations a point is not met. The eight clock edges of a
+cycle take 85% of the iterations, with 4 to 9 rejected steps each. Over the
+first 30 cycles at tt we measured:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Points a cycle
+     - Iterations a point
+   * - default tolerances, 5 ns bench edges
+     - 237
+     - 6.7
+   * - each edge split into four breakpoints (earlier run, 400 cycles)
+     - 340
+     - 4.1 to 4.3
+   * - method = gear
+     - 343
+     - 7.2
+   * - chgtol = 1e-15 (as signed off)
+     - 318
+     - 5.9
+   * - 1 ns bench edges
+     - 250
+     - 5.4
+   * - 0.2 ns bench edges
+     - 285
+     - 4.5
+
+Only the edge breakpoints reach the iteration budget, and they break the
+point budget. Faster bench edges help, but the clock's 5 ns edges belong to
+the bench's definition of the phases, so they stay. The row stays open with
+these attempts recorded.
+
+Comparator output rewritten at the falling strobe
+-------------------------------------------------
+
+The tt loop kept its first magnitude trial (sign 0, bit 6) although that trial
+moved v from -0.1 to -40 mV, and every later bit was kept too, so the bits
+averaged 0.01 instead of 0.25. A run that saved the comparator's nodes showed
+the bit right through phase 4 and changed when the strobe fell. The search
+samples the bit at the next phase-1 edge, 20 ns later, so about half its
+decisions were random. Normal operation reads the bit in phase 4 only, which
+is why the loop still balanced.
 
 The calibration sweep (``make cal-sweep``, the nominal circuit at tt with an
 offset capacitor at sp) shows the same failure. With 0, +40 and +80 fF the
@@ -336,3 +403,44 @@ residual v after calibration was +79, -110 and -140 mV, that is 99 to 175 fF
 or 120 to 210 LSB, where half an LSB is what the trim's resolution explains.
 The runs at -40 and -80 fF stopped with "timestep too small" during start-up
 and calibration.
+
+Two quick fixes failed. NMOS pull-downs on set and reset driven by strobeb made
+the rewrite systematic (the bit at phase 1 was the inverse of the phase-4 bit
+in every cycle), and gating the output latch's pull-downs with the strobe still
+left 15 of 29 cycles rewritten. Precharging fn and fp from ltail instead of the
+strobe left 6 of 89 bits rewritten in the comparator bench at tt. The saved
+nodes showed why: in one step of about 1 ns across the edge of phase 4, with
+the strobe still high and fn and fp still low, the regenerative latch landed
+in its other state, so no ordering of the precharge can help.
+
+The output latch is now written only in a window from the strobe to p4d
+(``capture``, a NOR of strobeb and p4d), through NAND gates into a NAND
+set-reset latch. p4d rises after every decision (the margin row), so the bit
+holds from the decision to the next strobe, and the feedback, the bitstream
+and the search see the same bit. The comparator bench now also reads the bit
+in the middle of the next phase 1 and prints ``unheld_bits``, held at zero by
+the ``comparator_held`` row. At slow_cold one bit still flipped, this time in
+the NAND latch, whose inputs were both high: a few femtofarads moved by a
+volt stay under the charge tolerance, so the step was accepted. 20 fF MIM
+loads on hold and holdb removed it. With the window, the tt calibration run
+(``cal_mismatch``, nominal) left a residual of -0.10 LSB (0.026% of full
+scale), against 109 LSB before.
+
+Charge integrator layout
+------------------------
+
+``layout/cint.tcl`` draws cint_ota and cint_switches with Magic's kit
+generators, placed and wired by coordinates (``make layout``). The input pair
+and the folded-cascode sinks are interdigitated ABBA in 2-finger units with a
+shorted dummy at each end, the input pair sits in its own n-well on tail
+inside an n-tap ring and a substrate ring, and Cf, Cds, Cx and the dummy pair
+are 2 x N checkerboards of equal MIM units, so each pair is common-centroid and
+mirror-symmetric. The transistor rows of cint_switches are much narrower than
+its capacitor array, so the nets to the capacitors run long. Extraction gives
+about 156 and 160 fF on sp and sn in all, 19 fF between them, and 9.6 fF
+between gp and gn, mostly from the interleaved units of the checkerboards.
+The benches that probed devices inside these cells (``cint_loop``'s tail
+margin and ``electrode_leak``) now use node voltages only, and the analog
+configuration uses its own stand-alone bench, ``cint_alone``, with bench
+sources for the phase logic, the bias and the trim array, because a row there
+may simulate only drawn cells.
