@@ -43,11 +43,7 @@ ccal_done cal_done 0 20f
 * rshunt puts 1e12 ohm from every node to ground for the floating capacitor
 * plates. Both sides of each differential pair leak alike, so only the
 * differential voltage (under 1 mV here) leaks, well under 0.01 aC a cycle.
-* chgtol is a tenth of ngspice's default. At the default, a latch node of a few
-* femtofarads could swing a full volt in one 1 ns step across a phase edge
-* without failing the truncation test, and the comparator's output latch was
-* seen to flip that way before the strobe, after which the solver stopped.
-.options method=trap rshunt=1e12 chgtol=1e-15
+.options method=trap rshunt=1e12
 .save v(cal_done) v(vdd) v(xaxis.vp) v(xaxis.vn) @accept @totiter
 .tran 20n {tpgood + 67*tcycle} 0 200n uic
 

@@ -48,11 +48,7 @@ ccal_done cal_done 0 20f
 * voltage leaks: up to about 50 mV on the floating lead plates for 5 us, 0.25 aC a
 * cycle, which is 0.02% of the 1.34 fC that the integral branch carries a
 * cycle at full scale.
-* chgtol is a tenth of ngspice's default. At the default, a latch node of a few
-* femtofarads could swing a full volt in one 1 ns step across a phase edge
-* without failing the truncation test, and the comparator's output latch was
-* seen to flip that way before the strobe, after which the solver stopped.
-.options method=trap rshunt=1e12 chgtol=1e-15
+.options method=trap rshunt=1e12
 
 * solver counts are saved with the waveforms: @accept and @totiter are running totals
 .save v(bitstream) v(cal_done) i(vdd) v(vdd) v(xaxis.sp) v(xaxis.sn)

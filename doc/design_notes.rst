@@ -322,9 +322,14 @@ With the default charge tolerance (1e-14 C), a node of a few femtofarads that
 moves a full volt in one step stays under the truncation test. In the tt loop
 the comparator's output latch flipped that way in a 0.94 ns step across the
 rising edge of phase 4, before the strobe, and the next step could not be
-solved. The whole-axis benches now run at chgtol = 1e-15, a tenth of the
-default. Over the first 30 cycles at tt this takes 318 time points and 5.9
-Newton iterations a point, against 237 and 6.7 at the default.
+solved. We tried chgtol = 1e-15, a tenth of the default. Over the first 30
+cycles at tt it took 318 time points and 5.9 Newton iterations a point,
+against 237 and 6.7 at the default, and a 400-cycle run took about 12 s of
+CPU a cycle, but the fast_hot loop still stopped on a rising phase-4 edge, in
+cycle 302. The stops were not shown to go away, and the runs would not fit
+the CPU budget, so the benches stay at the default. The remaining stops are
+all on the rising edge of phase 4 (tt cycles 101 and 216, slow_cold cycle 34
+and fast_hot cycles 241 and 302 in the runs of this change).
 
 The supply ramp was the third cause. With ramps of 0.5 and 2 us, every gate
 of the axis wakes up near vdd = 0.4 V within one step of up to 200 ns, and the
@@ -371,7 +376,7 @@ first 30 cycles at tt we measured:
    * - method = gear
      - 343
      - 7.2
-   * - chgtol = 1e-15 (as signed off)
+   * - chgtol = 1e-15
      - 318
      - 5.9
    * - 1 ns bench edges

@@ -191,8 +191,10 @@ README names another run.
        run at ngspice's default charge tolerance and start from a supply
        ramp with ``uic``. The comparator's latch tail is held between strobes
        and its integrating stage is current-limited.
-     - ``cint_settle`` and ``int_loop`` run through at every corner. The
-       whole-axis benches are open (see the README).
+     - ``cint_settle`` and ``int_loop`` run through at every corner
+       (``int_loop`` now from nodesets, see the design notes). The
+       whole-axis benches start from a 100 ns supply ramp;
+       their stops that remain are listed in ``signoff/pending``.
    * - L2
      - The loop cost 40 to 65 min of CPU and the sign-off four to five
        CPU-hours.
@@ -218,17 +220,22 @@ README names another run.
        29 mV at the latch), a current-limited integrating stage, an output
        latch with no stack node, and p4d lengthened to 2.3 to 6.6 ns.
      - ``comparator`` at default tolerances prints midrail_bits,
-       wrong_bits, delay_ns and p4d_margin_ns (0, 0, 1.02 to 1.41 ns, 1.29 to
-       5.21 ns). ``loop`` prints midrail_bits and bit_errors. Open: the new
-       latch rewrites its output at the falling strobe, so the search reads
-       random decisions at phase 1 (see the design notes).
+       wrong_bits, unheld_bits, delay_ns and p4d_margin_ns (0, 0, 0, 1.2 to
+       1.4 ns, 1.31 to 5.28 ns at the three corners). ``loop`` prints
+       midrail_bits and bit_errors. The regenerative latch could rewrite the
+       output latch at the falling strobe, so the output latch is now written
+       only between the strobe and p4d, and the planted fault
+       ``capture_window`` (the window left open) gives 83 unheld bits at tt.
    * - L5
      - The stator pull-downs leaked 1.5 nA each at fast_hot into the
        summing nodes in normal operation only.
      - blocks offset_trim at fast_hot
      - T-switches with the middle node held at vrl while off.
-     - ``electrode_leak`` with eight mismatch samples at fast_hot: worst
-       0.0013% against 0.15% (2.7% before the fix).
+     - ``electrode_leak`` with eight mismatch samples at fast_hot. With the
+       device currents counted (schematic): worst 0.0013% against 0.15%
+       (2.7% before the fix). Read from the drift of v on the extracted
+       netlist, which also counts the gate current of the switches that are
+       on in phases 2 and 3: worst 0.106%.
    * - L6
      - The shared 2 um switches on the share node of Cs and Cs_cal left up
        to 2% of full scale a sample that calibration never sees.

@@ -611,6 +611,6 @@ draw_cell cint_switches [list \
     {sn gn vn electrode_bottom stator_bottom dummy_bottom pull_bottom dummy2 fb_top fb_bottomb} \
     {sp sn gp gn vp vn dummy1 dummy2 electrode_top electrode_bottom stator_top stator_bottom \
      dummy_top dummy_bottom pull_top pull_bottom fb_bottom fb_top fb_topb fb_bottomb} \
-    {vrl vss vrh vfb vdd}
+    {vss vrl vrh vfb vdd}
 
 quit -noprompt
