@@ -328,8 +328,13 @@ against 237 and 6.7 at the default, and a 400-cycle run took about 12 s of
 CPU a cycle, but the fast_hot loop still stopped on a rising phase-4 edge, in
 cycle 302. The stops were not shown to go away, and the runs would not fit
 the CPU budget, so the benches stay at the default. The remaining stops are
-all on the rising edge of phase 4 (tt cycles 101 and 216, slow_cold cycle 34
-and fast_hot cycles 241 and 302 in the runs of this change).
+on the edges of phase 4: cycles 101 and 216 at tt, 34 at slow_cold and 241
+and 302 at fast_hot in the runs made while working, and in the clean-clone
+sign-off run of commit 76b033a cycles 131 (tt) and 145 (fast_hot) on the
+rising edge and 107 (slow_cold) on the falling edge, with one cal_mismatch
+sample stopping at 11.7 us on the first rising edge of phase 4. Each time the
+stop moved with the circuit, so the next step is to find which device's
+iterates run away on that edge, as was done for the trim array.
 
 The supply ramp was the third cause. With ramps of 0.5 and 2 us, every gate
 of the axis wakes up near vdd = 0.4 V within one step of up to 200 ns, and the
@@ -441,9 +446,24 @@ shorted dummy at each end, the input pair sits in its own n-well on tail
 inside an n-tap ring and a substrate ring, and Cf, Cds, Cx and the dummy pair
 are 2 x N checkerboards of equal MIM units, so each pair is common-centroid and
 mirror-symmetric. The transistor rows of cint_switches are much narrower than
-its capacitor array, so the nets to the capacitors run long. Extraction gives
-about 156 and 160 fF on sp and sn in all, 19 fF between them, and 9.6 fF
-between gp and gn, mostly from the interleaved units of the checkerboards.
+its capacitor array, so the nets to the capacitors run long.
+
+The first drawing passed DRC and LVS, but calibration on its extracted
+netlist left 41.5 LSB (10.6% of full scale) at tt, against -0.10 LSB on the
+schematic (``cal_mismatch``, nominal, both runs of this change). Its
+parasitics were not symmetric between the two sides of the sense path: rotor
+coupled 4.2 fF to electrode_top and nothing to electrode_bottom, rotor_drive
+6.5 fF to stator_top alone, dummy_rotor 5.2 and 0.1 fF to the two sides and
+52 and 21 fF to dummy1 and dummy2, and cx_drive 24.6 and 21.1 fF to sp and sn.
+These nets swing by 0.4 V every cycle, and one femtofarad of difference is
+0.3% of full scale. The parts that only the sensor path sees (rotor,
+rotor_drive) or only the dummy path sees (dummy_rotor) are an offset that
+calibration cannot null. cint_switches is now drawn as its own mirror image,
+each shared net has a spine on both sides, and the busy nets run midway
+between the pairs with vss or vrl between. Every swinging net now couples to
+the two sides within 0.2 fF and to dummy1 and dummy2 within 0.4 fF, and the
+extracted tt calibration leaves -0.003 LSB. Extraction gives about 160 and
+162 fF on sp and sn in all.
 The benches that probed devices inside these cells (``cint_loop``'s tail
 margin and ``electrode_leak``) now use node voltages only, and the analog
 configuration uses its own stand-alone bench, ``cint_alone``, with bench
