@@ -209,13 +209,8 @@ proc draw_row {row x yb} {
     return $xend
 }
 
-# Track order in a channel: nets coming down from the row above, nets from
-# both sides, then nets coming up from the row below, so that risers from
-# the two rows never run side by side. The p-side nets of the first list
-# go on top and their n-side twins, in mirror order, at the bottom of the
-# nets from above. Empty tracks keep the two sides apart where nothing else
-# lies between them, and keep both apart from the gates below.
-proc channel_order {down_above up_below first} {
+# Nets of a channel: only from the row above, from both rows, only from below
+proc channel_groups {down_above up_below} {
     set both {}
     set above {}
     set below {}
@@ -225,6 +220,17 @@ proc channel_order {down_above up_below first} {
     foreach net $up_below {
         if {$net ni $down_above} { lappend below $net }
     }
+    return [list $above $both $below]
+}
+
+# Track order in a channel: nets coming down from the row above, nets from
+# both sides, then nets coming up from the row below, so that risers from
+# the two rows never run side by side. The p-side nets of the first list
+# go on top and their n-side twins, in mirror order, at the bottom of the
+# nets from above. Empty tracks keep the two sides apart where nothing else
+# lies between them, and keep both apart from the gates below.
+proc channel_order {down_above up_below first} {
+    lassign [channel_groups $down_above $up_below] above both below
     set top {}
     set bottom {}
     foreach {p n} $first {
@@ -283,15 +289,7 @@ proc mirrored_levels {nets k twins quiet} {
 }
 
 proc mirrored_order {down_above up_below k twins quiet} {
-    set both {}
-    set above {}
-    set below {}
-    foreach net $down_above {
-        if {$net in $up_below} { lappend both $net } else { lappend above $net }
-    }
-    foreach net $up_below {
-        if {$net ni $down_above} { lappend below $net }
-    }
+    lassign [channel_groups $down_above $up_below] above both below
     set order [mirrored_levels $above $k $twins $quiet]
     if {[llength $above] > 0 && [llength [concat $both $below]] > 0} {
         lappend order {}
