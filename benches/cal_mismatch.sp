@@ -11,16 +11,8 @@ ashcap cal_mismatch: offset left after power-up calibration, with mismatch
 .param tcycle=6.666667u tslot=1.666667u
 .param tpgood=8u
 
-* start-up as in the loop bench
-* A 100 ns supply ramp with uic, the phases one cycle later and pgood after
-* the first phi1 edge. A 10 us ramp with the phases running through it stopped
-* the solver in most mismatch samples, and so did a ramp through a 1 ohm source
-* resistance, so the source drives vdd directly.
-vsupply vdd 0 pwl(0 0 100n {vdd})
-xclock phi1 phi2 phi3 phi4 bench_clock vhigh={vdd} tstart={4*tslot}
+.include benches/axis_startup.spice
 xref vrl vrh vfb vcmc vcm bench_references vfb=0
-vpgood pgood_source 0 pwl(0 0 {tpgood} 0 {tpgood+5n} {vdd})
-rpgood pgood_source pgood 200
 
 xsensor rotor stator_top stator_bottom sensor_clamped x_nm=0
 
@@ -40,11 +32,7 @@ xaxis vdd 0 phi1 phi2 phi3 phi4 pgood vrl vrh vfb vcmc vcm rotor stator_top
 cbitstream bitstream 0 20f
 ccal_done cal_done 0 20f
 
-* rshunt puts 1e12 ohm from every node to ground for the floating capacitor
-* plates. Both sides of each differential pair leak alike, so only the
-* differential voltage (under 1 mV here) leaks, well under 0.01 aC a cycle.
-.options method=trap rshunt=1e12
-.save v(cal_done) v(vdd) v(xaxis.vp) v(xaxis.vn) @accept @totiter
+.save v(cal_done) v(vdd) v(xaxis.vp) v(xaxis.vn)
 .tran 20n {tpgood + 67*tcycle} 0 200n uic
 
 .control
@@ -54,16 +42,6 @@ set xtrtol=7
 run
 set tcycle = 6.666667e-6
 set tslot = 1.666667e-6
-
-* solver effort, from the simulator's own running counts
-let accepted = v(@accept)
-let iterations = v(@totiter)
-let npoints = length(time)
-let tran_points = accepted[npoints - 1] - accepted[0]
-let points_per_cycle = tran_points/(time[npoints - 1]/6.666667e-6)
-let iterations_per_point = (iterations[npoints - 1] - iterations[0])/tran_points
-echo "points_per_cycle = $&points_per_cycle"
-echo "iterations_per_point = $&iterations_per_point"
 
 let vdiff_wave = v(xaxis.vp) - v(xaxis.vn)
 meas tran vddv avg v(vdd) from=3u to=4u

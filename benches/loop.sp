@@ -1,6 +1,6 @@
 ashcap loop: whole axis on transistors, 400 cycles at +0.5 g from power-good
-* The bench supplies vdd, the four phases, pgood and the references, each
-* through a source resistance, and the sensor with its mechanics.
+* The bench ramps vdd, supplies the four phases, pgood and the references
+* through a source resistance, and adds the sensor with its mechanics.
 
 .include benches/clock.spice
 .include benches/references.spice
@@ -20,20 +20,8 @@ ashcap loop: whole axis on transistors, 400 cycles at +0.5 g from power-good
 .csparam tpgood_at={tpgood}
 .csparam vfb_level={vfb_bench}
 
-* start-up
-* The axis starts from a 100 ns supply ramp with uic, because the operating
-* point with the supply already up fails at tt and slow_cold. The phases start
-* one cycle later, after the bias has settled: at slow_cold, phases running
-* through the ramp stopped the solver before the first cycle was over. pgood
-* rises after the first phi1 edge, which is what resets the calibration logic.
-* Ramps of 0.5 and 2 us stopped the solver where the logic wakes up, with vdd
-* near 0.4 V, because steps of up to 200 ns let many gates regenerate inside
-* one step. A 100 ns ramp puts the wake-up in the short steps after its corner.
-vdd vdd 0 pwl(0 0 100n {vdd})
-xclock phi1 phi2 phi3 phi4 bench_clock vhigh={vdd} tstart={4*tslot}
+.include benches/axis_startup.spice
 xref vrl vrh vfb vcmc vcm bench_references vfb={vfb_bench}
-vpgood pgood_source 0 pwl(0 0 {tpgood} 0 {tpgood+5n} {vdd})
-rpgood pgood_source pgood 200
 
 xsensor rotor stator_top stator_bottom sensor accel_g={accel}
 
@@ -41,14 +29,6 @@ xaxis vdd 0 phi1 phi2 phi3 phi4 pgood vrl vrh vfb vcmc vcm rotor stator_top
 + stator_bottom bitstream cal_done ashcap_axis
 cbitstream bitstream 0 20f
 ccal_done cal_done 0 20f
-
-* rshunt puts 1e12 ohm from every node to ground, because capacitor plates
-* float in phases 3 and 4. Both sides of each differential pair sit at the same
-* common mode, so what the shunts draw cancels, and only the differential
-* voltage leaks: up to about 50 mV on the floating lead plates for 5 us, 0.25 aC a
-* cycle, which is 0.02% of the 1.34 fC that the integral branch carries a
-* cycle at full scale.
-.options method=trap rshunt=1e12
 
 * solver counts are saved with the waveforms: @accept and @totiter are running totals
 .save v(bitstream) v(cal_done) i(vdd) v(vdd) v(xaxis.sp) v(xaxis.sn)
@@ -65,6 +45,8 @@ ccal_done cal_done 0 20f
 * carry phi1, pgood and the decision, so the default is restored.
 set xtrtol=7
 run
+* ngspice keeps six digits of these, so $tcycle is 3.3 ps long and the last
+* cycle's end lands 1.3 ns after the run's
 set tcycle = 6.666667e-6
 set tslot = 1.666667e-6
 let last = ncycles - 1
@@ -138,7 +120,7 @@ while k < ncycles
     end
   end
   let t0 = k*$tcycle + 5e-9
-  let t1 = (k + 1)*$tcycle - 1e-12
+  let t1 = (k + 1)*$tcycle - 5e-9
   meas tran acc0 find v(@accept) at=$&t0
   meas tran acc1 find v(@accept) at=$&t1
   meas tran it0 find v(@totiter) at=$&t0

@@ -80,6 +80,14 @@ xholdgate hold set_n holdb vdd vss sg13g2_nand2_1
 xholdbgate holdb reset_n hold vdd vss sg13g2_nand2_1
 xchold hold vss cap_cmim w=3.65u l=3.65u $ 20 fF
 xcholdb holdb vdd cap_cmim w=3.65u l=3.65u $ to vdd, so the latch powers up with bit = 0
+
+* When done closes the window, set_n or reset_n rises while the stack node of
+* its gate floats. With gate loads only, the Newton iteration cycled between
+* the two nodes in every step of 0.35 ns or more, once a cycle, and each such
+* step was thrown away after 100 iterations. 20 fF on each spreads the edge over
+* several time points.
+xcsetn set_n vss cap_cmim w=3.65u l=3.65u $ 20 fF
+xcresetn reset_n vss cap_cmim w=3.65u l=3.65u
 xbuf bit holdb vdd vss sg13g2_inv_1
 xbufb bitb hold vdd vss sg13g2_inv_1
 

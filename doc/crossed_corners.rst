@@ -51,7 +51,10 @@ All figures are from the schematic. The comparator, trim, ``int_loop`` and
 bias rows come from ``signoff sim signoff/crossed/ashcap_crossed.toml BENCH
 --corner CORNER`` on the circuit as committed here (comparator with its
 capture window, trim array with its loaded arm latch, ``int_loop`` with its
-nodesets). The charge-integrator rows (ota_pm, ota_settle, noise, int_charge,
+nodesets). The comparator rows were run again at every crossing after the
+20 fF loads on set_n and reset_n and the corners in the middle of the edges
+of phi3 and phi4 went in. The trim, ``int_loop`` and bias rows were not run
+again after that change. The charge-integrator rows (ota_pm, ota_settle, noise, int_charge,
 electrode_leak) are from the earlier ``make crossed`` run, on the schematic
 with estimated wire loads, before the charge integrator was drawn. They were
 not run again on the extracted layout, and electrode_leak was then counted
@@ -109,17 +112,17 @@ with the older device-current method.
      - 1.6e-8
      - 5.9e-9
    * - comparator wrong, mid-rail and unheld bits (0)
+     - 6, 0, 0
      - 0, 0, 0
-     - run stops
      - 0, 0, 0
-     - run stops
+     - 0, 0, 0
      - 0, 0, 0
    * - comparator p4d margin (0.5 ns)
      - 2.25
-     - run stops
+     - 4.49
      - 1.38
-     - run stops
-     - 2.36
+     - 2.60
+     - 2.37
    * - trim range (93 fF)
      - 94.4
      - 94.3
@@ -139,23 +142,19 @@ is up before the supply reaches 90%.
 What failed
 -----------
 
-Two comparator runs stop, and one block loses most of its gain.
+At fast_hot_low the comparator's preamplifier gives only 1.6 mV at the latch
+for 0.1 mV, against 28 to 30 mV at the other crossings. Its resistor-loaded
+stages run out of headroom with fast transistors, low resistors and a 1.08 V
+supply. With 0.35 mV of hysteresis, 6 of the bits at plus and minus 0.1 mV
+come out wrong, so comparator_bits fails there. The preamplifier needs its
+loads or bias reworked for this corner.
 
-- The comparator bench stops with "timestep too small" at slow_cold_bcs
-  (251.8 us, 100 ns into phase 4, where the bench swings y) and at sf
-  (258.3 us, on the rising strobe). The earlier run at
-  sf went through and the one at slow_cold_bcs stopped elsewhere, so these
-  stops move with the circuit's step history, as in the whole-axis runs (see
-  the design notes). Loading set and reset with 10 fF each made the tt run
-  stop too, so that change was not kept.
-- At fast_hot_low the comparator's preamplifier gives only 1.6 mV at the latch
-  for 0.1 mV, against 28 to 29 mV at the other corners, with 0.45 mV of
-  hysteresis and 0.2 mV of offset. Its resistor-loaded stages run out of
-  headroom with fast transistors, low resistors and a 1.08 V supply. The bits
-  are still right at 0.1 mV, so no row fails, but the preamplifier needs its
-  loads or bias reworked for this corner.
+The comparator bench used to stop in the solver at slow_cold_bcs and sf. With
+the output gates loaded and a corner in the middle of the edges of phi3 and
+phi4 (see the whole-axis stops in the design notes) it runs through at every
+crossing.
 
-Two failures of the earlier run are fixed. ``int_loop`` was void at sf,
+Two more failures of an earlier run are fixed. ``int_loop`` was void at sf,
 because its AC operating points needed gmin and source stepping, which
 diverged there; it now starts them from nodesets taken from a settling run.
 ``trim_steps`` stopped at fs, because the trim array's arm latch flipped inside

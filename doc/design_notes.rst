@@ -210,10 +210,11 @@ Start-up of the whole-axis benches
 ----------------------------------
 
 With the supply already up, the whole-axis operating point failed at tt and
-slow_cold even with rshunt, so the loop bench starts from a 0.5 us supply ramp
-with ``uic`` and the phases start one cycle later. pgood must rise after a
-phi1 edge, because that edge resets the calibration logic. With pgood before
-the first phi1 edge the logic stayed unknown and never calibrated.
+slow_cold even with rshunt, so the whole-axis benches start from a supply ramp
+with ``uic`` and the phases start one cycle later (the ramp is now 100 ns, see
+the whole-axis stops below). pgood must rise after a phi1 edge, because that
+edge resets the calibration logic. With pgood before the first phi1 edge the
+logic stayed unknown and never calibrated.
 
 Where the time points go
 ------------------------
@@ -224,7 +225,9 @@ iterations each, about 75% of the points and 85% of the iterations, with 4 to
 present, and the d_cosim bridges then doubled the points (476 against about
 210 a cycle), so the benches set ``xtrtol`` back to 7, the default of trtol.
 Splitting each clock ramp into four breakpoints cut the iterations to 4.1 to
-4.3 a point but raised the points to 340 a cycle, so the plain pulse stays.
+4.3 a point but raised the points to 340 a cycle. One corner in the middle of
+the edges of phi3 and phi4 is what the bench clock keeps (see the whole-axis
+stops below).
 
 Operating point of the settling bench
 -------------------------------------
@@ -305,45 +308,71 @@ Whole-axis stops
 ----------------
 
 The 400-cycle loop and the cal_mismatch samples stopped with "timestep too
-small" at different cycles for any change of step history. Three causes were
-found and fixed, and the stops that remain are listed in ``signoff/pending``.
+small" at different cycles for any change of step history. The node that
+ngspice names is only the first one in its list (phi1 and vcm were named, and
+neither was involved), so each stop was traced by logging every Newton iterate
+of the kit's MOS devices from the last good time point on.
 
-The kit's MOS model, loaded through OSDI, has no voltage limiting, and after a
-rejected step ngspice retries from the last Newton iterate rather than from
-the last good point. A latch that flips inside one step can send the iterates
-of its neighbours to kilovolts and then to NaN, after which no step size
-converges. The node that ngspice names is only the first one in its list
-(phi1 and vcm were named, and neither was involved). In ``trim_steps`` at fs
-the trim array's arm latch flipped in 0.4 ns inside a 1.15 ns step; 100 fF MIM
-loads on armed and armedb spread the flip over about 2 ns and 17 steps, and
-the same bench ran through in 10 of 10 step-history variants (3 of 6 before).
+The kit's MOS model, loaded through OSDI, has no voltage limiting. ngspice's
+transient Newton loop runs up to 100 iterations whatever itl4 says (runs with
+itl4 = 30 and 100 were identical to the default), and when a step fails, the
+retry at an eighth of the step starts from the last iterate rather than from
+the last good point. An iteration that cycles for 100 iterations can wander
+off to kilovolts and then to NaN, and from NaN no step size converges. Every
+step thrown away after 100 iterations is therefore a possible stop. Four
+causes were found and fixed.
+
+- In ``trim_steps`` at fs the trim array's arm latch flipped in 0.4 ns inside
+  a 1.15 ns step. 100 fF MIM loads on armed and armedb spread the flip over
+  about 2 ns and 17 steps, and the same bench ran through in 10 of 10
+  step-history variants (3 of 6 before).
+- When p4d closes the comparator's capture window, set_n or reset_n rises
+  while the stack node of its NAND gate floats. The iteration cycled with a
+  period of six iterations between set_n and the stack nodes of the set and
+  hold gates in every step of 0.35 ns or more, once a cycle. The first stop
+  of cal_mismatch sample 7, at 11.7 us, was this edge. 20 fF MIM on set_n and
+  reset_n spread the edge over several points.
+- On the rising edge of phase 4 the solver took a 2 ns step from the start of
+  the 5 ns edge across the point where the phase buffers switch, and the
+  iteration cycled between electrode_reset and the stack node of its NAND
+  gate. The bench clock now draws phi3 and phi4 with a corner in the middle
+  of each edge. The ramp is the same, but the corner is a breakpoint, so a time
+  point falls where the buffers switch.
+- The supply ramp. With ramps of 0.5 and 2 us, every gate of the axis wakes up
+  near vdd = 0.4 V within one step of up to 200 ns, and the runs stopped at
+  0.16 to 0.9 us at slow_cold. A plain 100 ns ramp ran through 26 start-up
+  decks, but stopped at slow_cold in an 8 ns step near 0.77 V once the step
+  history had moved. The ramp is now drawn in 5 ns segments of the same slope,
+  and the supply source drives vdd directly, because a ramp through a 1 ohm
+  source resistance stopped at tt as well.
+
+Over cycles 16 to 22 of a 24-cycle loop run at tt, counted from the iterate
+log, the steps thrown away after 100 iterations went from 14 (one a cycle on
+the set_n edge, one a cycle on the rising edge of phase 4, and one on the
+rising edge of phase 3) to 8 with the set_n loads, and to none with the
+corners on phi3 and phi4 as well.
 
 With the default charge tolerance (1e-14 C), a node of a few femtofarads that
-moves a full volt in one step stays under the truncation test. In the tt loop
-the comparator's output latch flipped that way in a 0.94 ns step across the
-rising edge of phase 4, before the strobe, and the next step could not be
-solved. We tried chgtol = 1e-15, a tenth of the default. Over the first 30
-cycles at tt it took 318 time points and 5.9 Newton iterations a point,
-against 237 and 6.7 at the default, and a 400-cycle run took about 12 s of
-CPU a cycle, but the fast_hot loop still stopped on a rising phase-4 edge, in
-cycle 302. The stops were not shown to go away, and the runs would not fit
-the CPU budget, so the benches stay at the default. The remaining stops are
-on the edges of phase 4: cycles 101 and 216 at tt, 34 at slow_cold and 241
-and 302 at fast_hot in the runs made while working, and in the clean-clone
-sign-off run of commit 76b033a cycles 131 (tt) and 145 (fast_hot) on the
-rising edge and 107 (slow_cold) on the falling edge, with one cal_mismatch
-sample stopping at 11.7 us on the first rising edge of phase 4. Each time the
-stop moved with the circuit, so the next step is to find which device's
-iterates run away on that edge, as was done for the trim array.
+moves a full volt in one step stays under the truncation test, and the
+comparator's output latch once flipped that way in a 0.94 ns step across the
+rising edge of phase 4. A tenth of that tolerance took 318 time points and 5.9
+iterations a point over the first 30 cycles at tt, against 237 and 6.7 at the
+default, and the fast_hot loop still stopped in cycle 302, so the benches stay
+at the default.
 
-The supply ramp was the third cause. With ramps of 0.5 and 2 us, every gate
-of the axis wakes up near vdd = 0.4 V within one step of up to 200 ns, and the
-runs stopped at 0.16 to 0.9 us at slow_cold. With a 100 ns ramp the wake-up
-falls in the short steps after the ramp's corner. All 26 start-up decks we
-tried (the loop at three corners, cal_mismatch at slow_cold, fast_hot and in
-eight tt mismatch samples, each with 20 and 100 ns ramps) ran through their
-first 12 us. The supply source drives vdd directly, because a ramp through a
-1 ohm source resistance stopped at tt as well.
+We also tried ngspice's cshunt option, 1 fF from every node to ground. All
+eight cal_mismatch samples and the fast_hot loop ran through, but the tt loop
+still stopped in cycle 165, the slow_cold loop stopped in the supply ramp, and
+the capacitor on the bottom plate of Cs moved the integral branch's charge
+error by 0.24% of full scale (``int_charge`` at fast_hot, mismatch sample 1,
+0.99 to 0.75%). That is far more than the 0.05% a solver aid may move the
+mean, so it is not used.
+
+With these fixes the sign-off run of this change (``signoff run
+signoff/ashcap.toml``, extracted charge integrator) ran every whole-axis
+transient to its end: the three 400-cycle loops and all eight cal_mismatch
+samples. The loops take 280, 268 and 285 points a cycle at tt, slow_cold and
+fast_hot, and 5.1 to 5.4 Newton iterations a point (see below).
 
 Operating points of int_loop
 ----------------------------
@@ -364,7 +393,7 @@ Newton iterations a time point
 
 The budget of 4 iterations a point is not met. The eight clock edges of a
 cycle take 85% of the iterations, with 4 to 9 rejected steps each. Over the
-first 30 cycles at tt we measured:
+first 30 cycles at tt, unless a row says otherwise, we measured:
 
 .. list-table::
    :header-rows: 1
@@ -390,11 +419,31 @@ first 30 cycles at tt we measured:
    * - 0.2 ns bench edges
      - 285
      - 4.5
+   * - 20 fF on set_n and reset_n (24-cycle run)
+     - 232
+     - 5.9
+   * - and a corner in the middle of every phase edge (24-cycle run)
+     - 308
+     - 4.6
+   * - the same with a 400 ns maximum step (24-cycle run)
+     - 297
+     - 4.7
+   * - corners on the edges of phi3 and phi4 only, as kept (24-cycle run)
+     - 270
+     - 4.9
+   * - as kept, 400-cycle runs at tt, slow_cold and fast_hot
+     - 280, 268, 285
+     - 5.1, 5.4, 5.1
 
-Only the edge breakpoints reach the iteration budget, and they break the
+Only the edge breakpoints come near the iteration budget, and they break the
 point budget. Faster bench edges help, but the clock's 5 ns edges belong to
-the bench's definition of the phases, so they stay. The row stays open with
-these attempts recorded.
+the bench's definition of the phases, so they stay. ngspice's convergence test
+needs at least two iterations a point, and the quiet points of a cycle take
+2.9 on average, so the budget leaves about one iteration a point for the
+edges. A corner in the middle of every edge removed the steps that were thrown
+away after 100 iterations, but the points it adds cost more than the
+iterations it saves, and only the corners on phi3 and phi4 are kept. The row
+stays open with these attempts recorded.
 
 Comparator output rewritten at the falling strobe
 -------------------------------------------------
@@ -435,6 +484,17 @@ volt stay under the charge tolerance, so the step was accepted. 20 fF MIM
 loads on hold and holdb removed it. With the window, the tt calibration run
 (``cal_mismatch``, nominal) left a residual of -0.10 LSB (0.026% of full
 scale), against 109 LSB before.
+
+The planted fault ``capture_window`` (the capture gate on vss, so the window
+stays open through the whole strobe) gave 83 unheld bits of 89 at tt. Once
+set_n and reset_n carried 20 fF for the solver (see the whole-axis stops), the
+same fault gave no unheld bit at tt or fast_hot, because the spurious flips of
+set and reset at the falling strobe no longer reach the output latch before
+the window closes, and at slow_cold the faulted bench stops in the solver. The
+fault is kept and listed as a miss in ``signoff/pending``. We have not settled
+how much of the rewrite it caught came from the circuit and how much from the
+solver's one-step latch flips. The window stays either way, because it is what
+keeps the bit fixed from the decision to the next strobe.
 
 Charge integrator layout
 ------------------------

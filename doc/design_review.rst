@@ -193,8 +193,11 @@ README names another run.
        and its integrating stage is current-limited.
      - ``cint_settle`` and ``int_loop`` run through at every corner
        (``int_loop`` now from nodesets, see the design notes). The
-       whole-axis benches start from a 100 ns supply ramp;
-       their stops that remain are listed in ``signoff/pending``.
+       whole-axis benches start from a 100 ns supply ramp in 5 ns segments,
+       the comparator's set_n and reset_n carry 20 fF, and the bench clock
+       has a corner in the middle of the edges of phi3 and phi4. In the
+       sign-off run of this change the three 400-cycle loops and all eight
+       cal_mismatch samples ran to their end.
    * - L2
      - The loop cost 40 to 65 min of CPU and the sign-off four to five
        CPU-hours.
@@ -202,8 +205,8 @@ README names another run.
      - Default charge tolerance, a 200 ns TMAX and ngspice's default trtol
        for the XSPICE bridges.
      - ``loop`` prints points_per_cycle and iterations_per_point, held by
-       the rows loop_points (300) and loop_iterations (4). The CPU table is
-       in the README.
+       the rows loop_points (300, met with 268 to 285) and loop_iterations
+       (4, open with 5.1 to 5.4). The CPU table is in the README.
    * - L3
      - ``int_loop`` measured a copy of the network with ideal bias currents.
      - int_pm unsupported at the corner ends
@@ -225,7 +228,9 @@ README names another run.
        midrail_bits and bit_errors. The regenerative latch could rewrite the
        output latch at the falling strobe, so the output latch is now written
        only between the strobe and p4d, and the planted fault
-       ``capture_window`` (the window left open) gives 83 unheld bits at tt.
+       ``capture_window`` (the window left open) gave 83 unheld bits at tt.
+       With 20 fF on set_n and reset_n it gives none, and it is listed as a
+       miss in ``signoff/pending`` (see the design notes).
    * - L5
      - The stator pull-downs leaked 1.5 nA each at fast_hot into the
        summing nodes in normal operation only.
@@ -246,7 +251,9 @@ README names another run.
        a larger Cs with Ci, Cp and Cd scaled would meet the row. That
        changes the loop filter and needs a design review first.
      - ``int_charge`` at every corner (met) and with eight mismatch samples
-       at tt and fast_hot (open, worst 0.91% and 1.12% against 0.3%).
+       at tt and fast_hot (open, worst 0.83% and 1.09% against 0.3% in the
+       sign-off run of this change). The change of the loop filter is under
+       design review.
    * - L7
      - The second review's case C2 counted the summing-node capacitance
        twice.

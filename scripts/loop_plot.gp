@@ -3,7 +3,7 @@
 # v and y held at the end of phase 3.
 set terminal pngcairo size 720,540 font ",9"
 set output pngfile
-set multiplot layout 3,1 title "ashcap loop, +0.5 g, tt, schematic"
+set multiplot layout 3,1 title "ashcap loop, +0.5 g, tt, charge integrator extracted"
 set xrange [0:400]
 set grid
 set ylabel "bitstream mean"

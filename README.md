@@ -33,28 +33,31 @@ The charge integrator (cint_ota and cint_switches) is drawn and the sign-off
 simulates its extracted netlist with wire capacitance. Every other block is
 simulated from its schematic (hand-written SPICE with junction areas and
 estimated wire loads). The real-number model is not built yet. Unless a row
-says otherwise, the figures come from one clean-clone run of `bash .ci/run`
-(`signoff run signoff/ashcap.toml`) on commit 76b033a, whose circuits and
-benches are the ones committed here. Figures in parentheses are the schematic
-with estimated wire loads, from the clean-clone run of commit 18dd3be. The
-corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs)
-and fast_hot (ff, 1.32 V, 85 C, res and cap bcs).
+says otherwise, the figures come from one run of `signoff run
+signoff/ashcap.toml` on the circuits and benches committed here, on this
+8-core machine. Figures in parentheses are the schematic with estimated wire
+loads, from the clean-clone run of commit 18dd3be. The corners are tt (1.2 V,
+27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and fast_hot (ff,
+1.32 V, 85 C, res and cap bcs).
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| typ_mean, mean of the last 256 of 400 bits at +0.5 g | 0.25 ± 0.02 | run stops in cycle 131 (open); cycles 100 to 129 average 0.267 | | |
-| corner_mean | 0.25 ± 0.04 | as typ_mean | run stops in cycle 107 (open) | run stops in cycle 145 (open); cycles 100 to 143 average 0.273 |
-| no_clip, differential virtual-ground error | ≤ 10 mV | 0.45 mV up to the stop | 0.34 mV up to the stop | 1.18 mV up to the stop |
-| power at 1.2 V, 27 C | ≤ 0.7 mW | run stops (open); 0.32 mW over an 80-cycle run of commit 18dd3be | | |
+| typ_mean, mean of the last 256 of 400 bits at +0.5 g | 0.25 ± 0.02 | 0.242 | | |
+| corner_mean | 0.25 ± 0.04 | 0.242 | 0.250 | 0.242 |
+| no_clip, differential virtual-ground error | ≤ 10 mV | 0.47 mV | 0.34 mV | 0.68 mV |
+| power at 1.2 V, 27 C | ≤ 0.7 mW | 0.319 mW | (0.166 mW) | (0.558 mW) |
 | cal_done after pgood | ≤ 64 cycles (model row) | 60 | 60 | 60 |
 | ota_pm, charge-integrator OTA in its CDS network, extracted | ≥ 55 deg | 93.2 (93.7) | 92.5 (93.1) | 95.1 (95.7) |
 | ota_settle, to 0.1% after the sense step, extracted | ≤ 500 ns | 194 (187) | 232 (266) | 129 (125) |
 | noise, 0 to 500 Hz, estimate from .noise with fold-over, extracted | ≤ 1.0 uV/rtHz | 0.65 (0.63) | 0.57 (0.55) | 0.71 (0.68) |
 | int_pm, Miller OTA in the real int_switches network | ≥ 55 deg | 67.5 | 66.0 | 70.6 |
 | bias_start, 1 us and 1 ms supply ramps | ≤ 20 us | 1.81, 0 | 2.52, 0 | 1.49, 0 |
-| cal_mismatch, 8 mismatch samples at tt, extracted | ≤ 1.0% of full scale | seven samples 0.06 to 0.65% (0.25 to 2.6 LSB); sample 7 stops in the solver at 11.7 us, in start-up (open) | | |
+| cal_mismatch, 8 mismatch samples at tt, extracted | ≤ 1.0% of full scale | 0.06 to 0.75% (0.25 to 2.9 LSB) | | |
 | offset_trim, offset_before, cal_cycles, model_agree, ntf_match | see the specification | not built | | |
 | sar_bench, sar_reset, sar_setup, sar_hold, sar_route | see the specification | not built | | |
+
+Power at slow_cold and fast_hot is printed by the same loop runs and held by
+no row, because the specification states power at 1.2 V and 27 C.
 
 The analog configuration `signoff/cint.toml` passes on the drawn cells alone:
 zero DRC errors, LVS match, and ota_pm of 93.1, 93.2 and 94.1 deg at tt,
@@ -69,21 +72,24 @@ terms that calibration does not see, on the comparator and on the solver.
 
 | Row of the project | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| int_charge, integral-branch charge against the calibration branch's | ≤ 0.3% | 1.2e-5 | 7.7e-6 | 2.0e-6 |
-| int_charge_mismatch, 8 samples at tt and fast_hot | ≤ 0.3% | worst 0.77 (open) | | worst 0.99 (open) |
-| electrode_leak, 8 samples at fast_hot, extracted | ≤ 0.15% | 1.3e-4 | 2.8e-5 | 8.7e-4, worst sample 0.101 |
-| loop_points, accepted time points a cycle | ≤ 300 | 236 up to the stop | 229 up to the stop | 231 up to the stop |
-| loop_iterations, Newton iterations a point | ≤ 4 | 6.7 (open) | 6.2 (open) | 5.7 (open) |
-| midrail_bits, bits between 10 and 90% of vdd | 0 | 0 up to the stop | 0 up to the stop | 0 up to the stop |
-| bit_errors, bit against the stator pulsed | 0 | the cycles after the stop count (open) | | |
-| clamp_share, clamp charge against the integral branch's at full scale | ≤ 1% | 0.0006% up to the stop | 1e-7% up to the stop | 1.24% up to the stop |
+| int_charge, integral-branch charge against the calibration branch's | ≤ 0.3% | 3.5e-6 | 2.7e-6 | 3.4e-5 |
+| int_charge_mismatch, 8 samples at tt and fast_hot | ≤ 0.3% | worst 0.83 (open) | | worst 1.09 (open) |
+| electrode_leak, 8 samples at fast_hot, extracted | ≤ 0.15% | 1.4e-4 | 3.8e-5 | 8.5e-4, worst sample 0.100 |
+| loop_points, accepted time points a cycle | ≤ 300 | 280 | 268 | 285 |
+| loop_iterations, Newton iterations a point | ≤ 4 | 5.12 (open) | 5.40 (open) | 5.08 (open) |
+| midrail_bits, bits between 10 and 90% of vdd | 0 | 0 | 0 | 0 |
+| bit_errors, bit against the stator pulsed | 0 | 0 | 0 | 0 |
+| clamp_share, clamp charge against the integral branch's at full scale | ≤ 1% | 0.0015% | 6e-7% | 0.33% |
 | comparator_bits, comparator_midrail, comparator_held at plus and minus 0.1 mV | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| comparator_margin, p4d after the decision | ≥ 0.5 ns | 2.46 | 5.27 | 1.31 |
+| comparator_margin, p4d after the decision | ≥ 0.5 ns | 2.48 | 5.25 | 1.32 |
 
 A planted circuit fault, `tests/cases/fault_capture_window.patch` (the
 comparator's capture gate tied to vss instead of p4d, so its output latch stays
 open through the whole strobe), must make comparator_held fail. Run alone at
-tt it gave 83 unheld bits of 89.
+tt it gave 83 unheld bits of 89 before set_n and reset_n were loaded with
+20 fF for the solver. It now gives none at tt and fast_hot and stops in the
+solver at slow_cold, so it is a listed miss in `signoff/pending` (see the
+design notes).
 
 Other block figures (same run unless named).
 
@@ -94,19 +100,19 @@ Other block figures (same run unless named).
 | comparator decision time for 0.1 mV (`comparator`) | 1.24 ns | 1.43 ns | 1.03 ns |
 | comparator supply current (`comparator`) | 24.5 uA | 14.6 uA | 38.1 uA |
 | charge-integrator OTA tail drain-source voltage (`cint_loop`, extracted) | 417 mV | 246 mV | 590 mV |
-| trim range and smallest step (`trim_steps` run alone, `signoff sim`) | 104.3 fF, 0.995 LSB | 114.2 fF, 0.965 LSB | 94.4 fF, 0.999 LSB |
+| trim range and smallest step (`trim_steps` run alone with `signoff sim` on this change, as no row uses it) | 104.3 fF, 0.995 LSB | 114.2 fF, 0.965 LSB | 94.4 fF, 0.999 LSB |
 
 The crossed corners (fast and hot at low supply, transistors against the
 opposite passives, sf and fs) are in `doc/crossed_corners.rst`. Every block
-row run there holds except the comparator bench, which stops in the solver at
-slow_cold_bcs and sf, and at fast and hot with the low supply the
-comparator's preamplifier loses most of its gain.
+row run there holds except comparator_bits at fast and hot with the low
+supply, where the comparator's preamplifier loses most of its gain and 6 of
+the bits at plus and minus 0.1 mV come out wrong.
 
-The plot `doc/loop_tt.png` is still the typical run of the first landing
-(commit d81b879). It shows the eight calibration trials, the capture of the
-displaced mass after cal_done, and the 32-cycle mean settling near 0.25. No
-loop run of the present circuit has reached its end, so it is not redrawn.
-`make loop` draws the same plot from a new run into `build/`.
+The plot `doc/loop_tt.png` is the tt loop of the run above, drawn by
+`scripts/loop_plot.gp` from the bench's `loop_cycles.txt`. It shows the
+calibration trials up to cycle 60, the capture of the displaced mass after
+cal_done, and the 32-cycle mean settling at 0.25 from cycle 110 on. `make loop`
+draws the same plot from a new run into `build/`.
 
 Note that signoff's own table (`spec/values.csv`) labels every row of this
 configuration "schematic", because its kind is models. The decks it ran hold
@@ -116,48 +122,48 @@ in the tables above.
 
 ### CPU
 
-Each figure is the wall time of the runs in the clean-clone CI run of commit
-76b033a on this 8-core machine with nothing else running (from the run
-folders' file times). Up to eight runs shared the cores, so these are upper
-bounds on CPU.
+Each figure is the wall time of the runs in the sign-off run above, on this
+8-core machine, with short benches of a design review and five crossed-corner
+comparator runs beside it (from the run folders' file times). Up to eight runs
+shared the cores, so these are upper bounds on CPU. The three loop runs used 54 to 55 min of CPU each by
+ngspice's process times.
 
 | Bench | Time a run | Runs a sign-off |
 |---|---|---|
-| loop, 400 cycles | 1,083 to 1,510 s up to the stops in cycles 107 to 145; about 6 s of CPU a cycle alone, so about 40 min for a run that goes through | 3 |
-| cal_mismatch, one sample | 770 to 830 s | 8 |
-| int_charge | 100 to 150 s | 19 |
-| int_loop | 200 to 240 s | 3 |
-| comparator | 190 to 240 s | 3, and 3 more for the planted fault |
-| cint_settle | 150 to 180 s | 3 |
-| electrode_leak | 50 to 70 s | 11 |
+| loop, 400 cycles | 3,673 to 3,714 s | 3 |
+| cal_mismatch, one sample | 515 to 701 s | 8 |
+| int_charge | 70 to 85 s | 19 |
+| int_loop | 233 to 263 s | 3 |
+| comparator | 171 to 191 s | 3, and 3 more for the planted fault |
+| cint_settle | 174 to 189 s | 3 |
+| electrode_leak | 52 to 71 s | 11 |
 | cint_loop, cint_noise, bias_start | under 20 s each | 3, 3, 6 |
 
-Summed, this sign-off took about 265 min of run time, against the aim of 150.
-The clean-clone `bash .ci/run` took 2,200 s (37 min) of wall time on 8 cores,
-with the loops stopping early; `signoff run signoff/cint.toml` takes about
-40 s of it. With loops that run through, the loops alone would add about
-80 min, and a 2-core machine would need well over CI's 120 minutes.
+Summed, this sign-off took about 343 min of run time, against the aim of 150,
+and the loops are 185 min of it. The three loops run side by side, so the
+sign-off's wall time on 8 cores is a little over one loop run, about 65 min.
+A 2-core machine would need about 170 min, well over CI's 120 minutes. The
+`minutes` of each bench is about three times its longest run here. The
+budget is open, with the loop's iterations a point.
 
 ### Open items
 
 The sign-off ends in SIGNOFF OPEN for `signoff/ashcap.toml` and SIGNOFF PASS
 for `signoff/cint.toml`, and `signoff/pending` lists every open row with its
-best figure. The whole-axis transient is the main one: the 400-cycle loop
-stops with "timestep too small" at every corner (cycles 131, 107 and 145 at
-tt, slow_cold and fast_hot), in every run of this change on a phase-4 edge,
-and one of the eight calibration samples stops in start-up. The design notes
-give the mechanism found (the kit's MOS model has no voltage limiting, and a
-latch that flips inside one step can send the Newton iterates to NaN) and the
-fixes made so far. Calibration itself now works: the comparator's output is
-held from the decision to the next strobe, and with the charge integrator
-drawn symmetrically the seven samples that ran through leave 0.06 to 0.65% of
-full scale. The loop takes 5.7 to 6.7 Newton iterations a point against the
-budget of 4, and no setting tried meets both the iteration and the point
-budget. The integral branch's charge error misses its 0.3% row with mismatch
-(worst 0.99%), and the fix, a larger Cs with the loop filter scaled, waits for
-a design review. The comparator's preamplifier loses most of its gain at fast
-and hot with the low supply. The real-number model, the search's bench, reset
-test and flow, and the model and logic faults are not built yet.
+best figure. Every whole-axis transient now runs to its end: the 400-cycle
+loops at all three corners and the eight calibration samples. The design notes
+give the mechanism of the stops (the kit's MOS model has no voltage limiting,
+ngspice retries a failed step from the last Newton iterate, and a NAND gate
+whose stack node floats made the iteration cycle for 100 iterations) and the
+fixes at each node. The loop takes 5.1 to 5.4 Newton iterations a point
+against the budget of 4, with 268 to 285 points a cycle against 300, and no
+setting tried meets both budgets. The integral branch's charge error misses
+its 0.3% row with mismatch (worst 1.09%), and the fix, a larger Cs with the
+loop filter scaled, is under design review. The comparator's preamplifier
+loses most of its gain at fast and hot with the low supply, where 6 bits of
+the crossed-corner bench come out wrong. The planted comparator fault is no
+longer caught (see the design notes). The real-number model, the search's
+bench, reset test and flow, and the model and logic faults are not built yet.
 
 ## Ports of ashcap_axis
 
