@@ -230,7 +230,9 @@ README names another run.
        only between the strobe and p4d, and the planted fault
        ``capture_window`` (the window left open) gave 83 unheld bits at tt.
        With 20 fF on set_n and reset_n it gives none, and it is listed as a
-       miss in ``signoff/pending`` (see the design notes).
+       miss in ``signoff/pending`` (see the design notes). The planted fault
+       ``p4d_delay`` (the delay chain's load capacitors left out) gives
+       margins of -0.47, -0.11 and -0.52 ns and fails comparator_margin.
    * - L5
      - The stator pull-downs leaked 1.5 nA each at fast_hot into the
        summing nodes in normal operation only.
@@ -266,4 +268,147 @@ README names another run.
      - blocks ota_settle
      - A faster Miller OTA (15 uA tail, 16/2.5 um pair, 0.7 pF Cc, 24 uA a
        side in the output stage).
-     - ``cint_settle``: 191, 261 and 126 ns at tt, slow_cold and fast_hot.
+     - ``cint_settle``: 191, 261 and 126 ns at tt, slow_cold and fast_hot
+       on the schematic, 194, 232 and 129 ns on the extracted charge
+       integrator in the sign-off run of this change.
+
+Calibration over the trim range
+-------------------------------
+
+``make cal-sweep`` calibrates the nominal circuit at tt with an offset
+capacitor of -80, -40, 0, +40 and +80 fF at sp, driven like the rotor, and
+reads the residual at the charge integrator after cal_done. In the run of
+this change the residuals were -0.89, +0.08, -0.01, -1.03 and -1.33 LSB
+(0.23, 0.02, 0.003, 0.26 and 0.34% of full scale). Half an LSB is what the
+trim's resolution explains, so the points at +40 and +80 fF are design
+failures. The residual grows with the offset, about 1.6% of it at +80 fF,
+which points at a weight of the trim array that differs between calibration
+and normal operation rather than at a wrong decision. The cause has not been
+found, and the item is listed in ``signoff/pending``.
+
+Review of the loop-filter scaling
+---------------------------------
+
+The integral branch's charge error (L6) misses its row, and scaling every
+loop-integrator capacitor by four was proposed: Ci 1 pF, Cp 2 pF, Cd 1.7 pF,
+Cs 20.8 fF and Cs_cal 3.4 pF, keeping kp, a, ki and the calibration gain. A
+reviewer who had no part in the plan worked it by hand and with short runs
+(``signoff sim``, one ngspice at a time) on a copy of commit 1948f88 with the
+cells changed: V1 with the capacitors alone, V2 with the reset and Cs_cal
+switches four times wider as well, V3 with only the reset switches wider. The
+int_charge samples were the signoff-built decks run with mismatch seeds 2
+and 8. We checked the arithmetic of each case below and accept them all, so
+the change does not go ahead as proposed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Id
+     - Case
+     - Severity
+     - Fix
+     - Run
+   * - M1
+     - In phase 2 v drives Cf(1 - beta), the CMFB capacitor, Cs and Cp,
+       about 2.8 pF a side instead of 1.3 pF. With beta gm near 40 uS at
+       slow_cold the time constant goes from 33 to 70 ns, and seven of them
+       take 455 ns. ota_settle measured 458 ns at slow_cold and 363 ns at
+       tt, against the 350 ns aim.
+     - blocking
+     - Twice the charge integrator's bias (323 ns at slow_cold), about
+       0.18 mW more at tt.
+     - ``cint_settle`` at slow_cold and tt, V2, and with 15 and 20 uA of
+       bias
+   * - M2
+     - In reset the switch sees about 5 pF instead of 1.4 pF, so its pole
+       falls from 33 to 9.5 MHz (3.4 kohm at slow_cold) against a loop
+       crossover of 10 to 22 MHz. int_pm: 51.9 deg at slow_cold (V1), and
+       51.5 and 51.1 deg at tt and fast_hot with the reset switches four
+       times wider (V2).
+     - blocking
+     - Twice the Miller output-stage current and reset switches four times
+       wider: 62.3, 66.6 and 62.2 deg.
+     - ``int_loop`` at three corners, V1, V2 and V3, with and without the
+       doubled output stage
+   * - M3
+     - The charge error fell by 1.65 to 5.9 times, not four. Two samples:
+       tt 0.29 to 0.05% and 0.59 to 0.15%, fast_hot 0.10 to 0.06% and 0.55
+       to 0.16 to 0.20%. Scaled, the worst fast_hot sample of the sign-off
+       lands near 0.29 to 0.36% against 0.3%, and 3 sigma of the measured
+       charge spread gives 0.36 to 0.43% at tt.
+     - minor, blocking if the 8-sample run misses
+     - Run the row's eight samples on the final cell first.
+     - ``int_charge`` decks, seeds 2 and 8, tt and fast_hot
+   * - M4
+     - At fast_hot the off PMOS on each loop summing node leak about 30 pA
+       (reset and select switches), 84 to 115 pA with wider switches. That
+       charge sits at v as I T/Cs (39 mV now), so 1% of imbalance between
+       the sides costs 0.15% of full scale. The kit's mismatch model does
+       not vary it, so no row sees it.
+     - minor, present today
+     - Keep the Cs_cal switches at 2 um, put the reset PMOS in a well tied
+       to vcm, and carry the term in the offset budget.
+     - operating points at fast_hot of the summing nodes, by device
+   * - M5
+     - ota_pm holds: 92.1 deg at slow_cold with the 4x load (92.5 now).
+     - none
+     - none
+     - ``cint_loop`` at slow_cold with the stand-in scaled
+   * - M6
+     - Calibration holds: gain over a trial 22.19 to 22.23, and the trim
+       LSB is still 14.6 mV at y against 5 mV of comparator offset.
+     - none
+     - none
+     - ``int_loop`` cal_gain, ``int_charge`` v_cal
+   * - M7
+     - kT/C of Cs is 1.79 mV rms a cycle at v now (0.90 mV at 4x), about
+       1.6 uV/rtHz referred to the charge integrator's input, the largest
+       electronic noise in band, and no budget line carries it.
+     - minor for the budget
+     - Add the Cs and Cs_cal kT/C terms to the noise budget and the model.
+     - by hand
+   * - M8
+     - The clamp level rises (504 to 581 mV at tt), and clamp_share falls
+       about four times with the larger integral charge.
+     - minor
+     - Keep the clamp devices; rerun the overload model.
+     - ``int_loop`` y_clamp_mv
+   * - M9
+     - The loop integrator's MIM area grows from 2,690 to 10,790 um2.
+     - minor
+     - none
+     - by hand, 1.5 fF/um2
+   * - M10
+     - Lead switches (3.5 ns with 1.7 pF), comparator levels and reset
+       timing hold.
+     - none
+     - none
+     - ``cint_settle`` dv34_mv, by hand
+   * - M11
+     - ``int_charge``, ``loop`` (the 1.34 fC of clamp_share), ``cint_loop``,
+       ``cint_noise`` and ``cint_alone`` carry copies of the loop filter.
+     - minor
+     - Scale every copy with the cell.
+     - by hand
+   * - M12
+     - A short between the two Cs plates that opens after phase 1 removes
+       only the phase-1 part of the error: tt seed 2 went from 0.29 to
+       0.15%, but seed 8 from 0.59 to 0.68%.
+     - blocks this alternative
+     - not used
+     - ``int_charge`` decks, tt, seeds 2 and 8
+   * - M13
+     - Other timings, chopping the Cs connections, or a T-network after Cs
+       leave e/Cs as it is.
+     - none of them meets 0.3%
+     - not used
+     - by hand
+
+The scaling can go ahead only with M1 and M2 fixed, which adds about 0.2 mW
+at tt and reruns every charge-integrator bench, and with M3 checked on eight
+samples first. That work is open, and int_charge_mismatch stays in
+``signoff/pending`` with three recorded attempts: own minimum switches for Cs
+(worst 0.83% at tt and 1.09% at fast_hot), the scaling (0.16 to 0.20% on the
+worst of two fast_hot samples, failing int_pm), and the phase-1 short (0.68%
+on one tt sample).

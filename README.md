@@ -89,7 +89,12 @@ open through the whole strobe), must make comparator_held fail. Run alone at
 tt it gave 83 unheld bits of 89 before set_n and reset_n were loaded with
 20 fF for the solver. It now gives none at tt and fast_hot and stops in the
 solver at slow_cold, so it is a listed miss in `signoff/pending` (see the
-design notes).
+design notes). A second planted circuit fault,
+`tests/cases/fault_p4d_delay.patch`, leaves out the 240 fF load capacitors of
+the delay chain that makes p4d, so p4d rises before the comparator has
+decided, and must make comparator_margin fail. Run alone with `signoff sim`
+it gave margins of -0.47, -0.11 and -0.52 ns at tt, slow_cold and fast_hot,
+and 3 wrong bits at each.
 
 Other block figures (same run unless named).
 
@@ -158,8 +163,11 @@ whose stack node floats made the iteration cycle for 100 iterations) and the
 fixes at each node. The loop takes 5.1 to 5.4 Newton iterations a point
 against the budget of 4, with 268 to 285 points a cycle against 300, and no
 setting tried meets both budgets. The integral branch's charge error misses
-its 0.3% row with mismatch (worst 1.09%), and the fix, a larger Cs with the
-loop filter scaled, is under design review. The comparator's preamplifier
+its 0.3% row with mismatch (worst 1.09%). A design review of the fix, a
+larger Cs with the loop filter scaled by four, found that int_pm and
+ota_settle would then miss unless the bias and the Miller output stage are
+raised, so the change waits (`doc/design_review.rst`). The calibration sweep
+leaves more than one LSB at +40 and +80 fF, and its cause is not found yet. The comparator's preamplifier
 loses most of its gain at fast and hot with the low supply, where 6 bits of
 the crossed-corner bench come out wrong. The planted comparator fault is no
 longer caught (see the design notes). The real-number model, the search's
