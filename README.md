@@ -33,9 +33,10 @@ The charge integrator (cint_ota and cint_switches) is drawn and the sign-off
 simulates its extracted netlist with wire capacitance. Every other block is
 simulated from its schematic (hand-written SPICE with junction areas and
 estimated wire loads). The real-number model is not built yet. Unless a row
-says otherwise, the figures come from one run of `signoff run
-signoff/ashcap.toml` on the circuits and benches committed here, on this
-8-core machine. Figures in parentheses are the schematic with estimated wire
+says otherwise, the figures come from the clean-clone run of `bash .ci/run`
+(`signoff run signoff/ashcap.toml`) on commit ae944a2, whose circuits and
+benches are the ones committed here. An earlier run of the same benches in the
+work tree gave the same figures. Figures in parentheses are the schematic with estimated wire
 loads, from the clean-clone run of commit 18dd3be. The corners are tt (1.2 V,
 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and fast_hot (ff,
 1.32 V, 85 C, res and cap bcs).
@@ -127,29 +128,30 @@ in the tables above.
 
 ### CPU
 
-Each figure is the wall time of the runs in the sign-off run above, on this
-8-core machine, with short benches of a design review and five crossed-corner
-comparator runs beside it (from the run folders' file times). Up to eight runs
-shared the cores, so these are upper bounds on CPU. The three loop runs used 54 to 55 min of CPU each by
-ngspice's process times.
+Each figure is the wall time of the runs in the clean-clone CI run of commit
+ae944a2 on this 8-core machine with nothing else running (from the run
+folders' file times). Up to eight runs shared the cores, so these are upper
+bounds on CPU. A loop run used 54 to 55 min of CPU by ngspice's process times
+in an earlier run of the same deck.
 
 | Bench | Time a run | Runs a sign-off |
 |---|---|---|
-| loop, 400 cycles | 3,673 to 3,714 s | 3 |
-| cal_mismatch, one sample | 515 to 701 s | 8 |
-| int_charge | 70 to 85 s | 19 |
-| int_loop | 233 to 263 s | 3 |
-| comparator | 171 to 191 s | 3, and 3 more for the planted fault |
-| cint_settle | 174 to 189 s | 3 |
-| electrode_leak | 52 to 71 s | 11 |
+| loop, 400 cycles | 3,310 to 3,411 s | 3 |
+| cal_mismatch, one sample | 597 to 666 s | 8 |
+| int_charge | 78 to 107 s | 19 |
+| int_loop | 162 to 201 s | 3 |
+| comparator | 148 to 182 s | 3, and 6 more for the two planted faults |
+| cint_settle | 125 to 134 s | 3 |
+| electrode_leak | 47 to 58 s | 11 |
 | cint_loop, cint_noise, bias_start | under 20 s each | 3, 3, 6 |
 
-Summed, this sign-off took about 343 min of run time, against the aim of 150,
-and the loops are 185 min of it. The three loops run side by side, so the
-sign-off's wall time on 8 cores is a little over one loop run, about 65 min.
-A 2-core machine would need about 170 min, well over CI's 120 minutes. The
-`minutes` of each bench is about three times its longest run here. The
-budget is open, with the loop's iterations a point.
+Summed, this sign-off took about 324 min of run time, against the aim of 150,
+and the loops are 168 min of it. The clean-clone `bash .ci/run` took 3,623 s
+(60 min) of wall time on 8 cores, a little over one loop run, because the
+three loops run side by side; `signoff run signoff/cint.toml` takes about
+40 s of it. A 2-core machine would need about 165 min, well over CI's 120
+minutes. The `minutes` of each bench is about three times its longest run.
+The budget is open, with the loop's iterations a point.
 
 ### Open items
 
