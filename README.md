@@ -36,8 +36,8 @@ estimated wire loads). The real-number model is not built yet. Unless a row
 says otherwise, the figures come from the clean-clone run of `bash .ci/run`
 (`signoff run signoff/ashcap.toml`) on commit ae944a2, whose circuits and
 benches are the ones committed here. An earlier run of the same benches in the
-work tree gave the same figures. Figures in parentheses are the schematic with estimated wire
-loads, from the clean-clone run of commit 18dd3be. The corners are tt (1.2 V,
+work tree gave the same figures. Figures in parentheses are the schematic
+with estimated wire loads, from the clean-clone run of commit 18dd3be. The corners are tt (1.2 V,
 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and fast_hot (ff,
 1.32 V, 85 C, res and cap bcs).
 
@@ -46,14 +46,14 @@ loads, from the clean-clone run of commit 18dd3be. The corners are tt (1.2 V,
 | typ_mean, mean of the last 256 of 400 bits at +0.5 g | 0.25 ± 0.02 | 0.242 | | |
 | corner_mean | 0.25 ± 0.04 | 0.242 | 0.250 | 0.242 |
 | no_clip, differential virtual-ground error | ≤ 10 mV | 0.47 mV | 0.34 mV | 0.68 mV |
-| power at 1.2 V, 27 C | ≤ 0.7 mW | 0.319 mW | (0.166 mW) | (0.558 mW) |
+| power at 1.2 V, 27 C | ≤ 0.7 mW | 0.319 mW | 0.166 mW, no row | 0.558 mW, no row |
 | cal_done after pgood | ≤ 64 cycles (model row) | 60 | 60 | 60 |
 | ota_pm, charge-integrator OTA in its CDS network, extracted | ≥ 55 deg | 93.2 (93.7) | 92.5 (93.1) | 95.1 (95.7) |
 | ota_settle, to 0.1% after the sense step, extracted | ≤ 500 ns | 194 (187) | 232 (266) | 129 (125) |
 | noise, 0 to 500 Hz, estimate from .noise with fold-over, extracted | ≤ 1.0 uV/rtHz | 0.65 (0.63) | 0.57 (0.55) | 0.71 (0.68) |
 | int_pm, Miller OTA in the real int_switches network | ≥ 55 deg | 67.5 | 66.0 | 70.6 |
 | bias_start, 1 us and 1 ms supply ramps | ≤ 20 us | 1.81, 0 | 2.52, 0 | 1.49, 0 |
-| cal_mismatch, 8 mismatch samples at tt, extracted | ≤ 1.0% of full scale | 0.06 to 0.75% (0.25 to 2.9 LSB) | | |
+| cal_mismatch, 8 mismatch samples at tt, extracted | ≤ 1.0% of full scale | 0.06 to 0.75%, that is 0.25 to 2.9 LSB | | |
 | offset_trim, offset_before, cal_cycles, model_agree, ntf_match | see the specification | not built | | |
 | sar_bench, sar_reset, sar_setup, sar_hold, sar_route | see the specification | not built | | |
 
