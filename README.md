@@ -171,8 +171,8 @@ ota_settle would then miss unless the bias and the Miller output stage are
 raised, so the change waits (`doc/design_review.rst`). The calibration sweep
 leaves more than one LSB at +40 and +80 fF, and its cause is not found yet. The comparator's preamplifier
 loses most of its gain at fast and hot with the low supply, where 6 bits of
-the crossed-corner bench come out wrong. The planted comparator fault is no
-longer caught (see the design notes). The real-number model, the search's
+the crossed-corner bench come out wrong. The first planted comparator fault is no
+longer caught (see the design notes); the second one is. The real-number model, the search's
 bench, reset test and flow, and the model and logic faults are not built yet.
 
 ## Ports of ashcap_axis
