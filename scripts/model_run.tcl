@@ -227,10 +227,12 @@ proc model_run::before_lines {} {
 }
 
 # the search and the trim array alone: calibration with electronic noise, the
-# dummy mismatch and the offsets behind the charge integrator off
+# dummy mismatch and the offsets behind the charge integrator off, every
+# 0.5 fF from -80 to +80 fF, so that a gap between codes is found wherever it is
 proc model_run::residual_lines {} {
   set lines {}
-  foreach offset [offsets] {
+  for {set step -160} {$step <= 160} {incr step} {
+    set offset [expr {$step * 0.5}]
     lappend lines [run_line residual_$offset [list offset_ff $offset noise 0 downstream 0 mean 0]]
   }
   return $lines
@@ -299,50 +301,55 @@ proc model_run::select {results prefix} {
   return $chosen
 }
 
-# figures of the model bench
-proc model_run::bench {work params jobs} {
-  set lines [concat [offset_lines] [before_lines] [residual_lines] [gain_lines] [term_lines] \
-    [noise_lines]]
-  set results [simulate $work $params $lines $jobs]
+# figures of the model bench from its results, as name value pairs
+proc model_run::bench_figures {results} {
+  set figures {}
 
-  set main [select $results main_]
-  set worst [worst $main mean]
-  figure offset_max_pct [expr {100.0 * abs([dict get $worst mean])}]
-  figure offset_worst_ff [dict get $worst offset_ff]
-  figure offset_worst_code [dict get $worst code]
+  set worst [worst [select $results main_] mean]
+  lappend figures offset_max_pct [expr {100.0 * abs([dict get $worst mean])}]
+  lappend figures offset_worst_ff [dict get $worst offset_ff]
+  lappend figures offset_worst_code [dict get $worst code]
 
-  set before [select $results before_]
-  set worst_before [worst $before mean]
-  figure offset_before_pct [expr {100.0 * abs([dict get $worst_before mean])}]
+  set worst [worst [select $results before_] mean]
+  lappend figures offset_before_pct [expr {100.0 * abs([dict get $worst mean])}]
 
-  figure cal_cycles [largest $results cal_cycles]
-
-  set residual [select $results residual_]
-  set worst_residual [worst $residual residual_lsb]
-  figure residual_max_lsb [expr {abs([dict get $worst_residual residual_lsb])}]
-  figure residual_worst_offset_ff [dict get $worst_residual offset_ff]
+  lappend figures cal_cycles [largest $results cal_cycles]
+  lappend figures {*}[trim_figures [select $results residual_]]
 
   # the loop's own conversion of a static input offset, untrimmed and alone
-  set gain [select $results gain_]
   set residuals {}
   set means {}
-  foreach result $gain {
+  foreach result [select $results gain_] {
     lappend residuals [dict get $result residual_ff]
     lappend means [expr {100.0 * [dict get $result mean]}]
   }
   set pct_per_ff [expr {abs([slope $residuals $means])}]
-  figure pct_per_ff $pct_per_ff
+  lappend figures pct_per_ff $pct_per_ff
 
   foreach {term variants} [term_settings] {
-    set chosen [select $results term_${term}_]
-    figure term_${term}_pct [expr {100.0 * abs([dict get [worst $chosen mean] mean])}]
+    set worst [worst [select $results term_${term}_] mean]
+    lappend figures term_${term}_pct [expr {100.0 * abs([dict get $worst mean])}]
   }
-  set noise [select $results noise_]
-  set worst_noise [worst $noise residual_ff]
-  figure term_noise_residual_lsb [expr {abs([dict get $worst_noise residual_lsb])}]
-  figure term_noise_pct [expr {abs($pct_per_ff * [dict get $worst_noise residual_ff])}]
-  figure term_int_charge_fc [dict get [worst [select $results term_int_charge_] q_normal_fc] q_normal_fc]
+  set worst [worst [select $results noise_] residual_ff]
+  lappend figures term_noise_residual_lsb [expr {abs([dict get $worst residual_lsb])}]
+  lappend figures term_noise_pct [expr {abs($pct_per_ff * [dict get $worst residual_ff])}]
+  set worst [worst [select $results term_int_charge_] q_normal_fc]
+  lappend figures term_int_charge_fc [dict get $worst q_normal_fc]
+  return $figures
+}
 
+proc model_run::trim_figures {results} {
+  set worst [worst $results residual_lsb]
+  return [list residual_max_lsb [expr {abs([dict get $worst residual_lsb])}] \
+    residual_worst_offset_ff [dict get $worst offset_ff]]
+}
+
+proc model_run::bench {work params jobs} {
+  set lines [concat [offset_lines] [before_lines] [residual_lines] [gain_lines] [term_lines] \
+    [noise_lines]]
+  foreach {name value} [bench_figures [simulate $work $params $lines $jobs]] {
+    figure $name $value
+  }
   ntf $work $params
 }
 
@@ -360,9 +367,9 @@ proc model_run::loop {work params} {
 # residual of the search alone, for the trim array's own bench
 proc model_run::trim {work params jobs} {
   set results [simulate $work $params [residual_lines] $jobs]
-  set worst [worst $results residual_lsb]
-  figure residual_max_lsb [expr {abs([dict get $worst residual_lsb])}]
-  figure residual_worst_offset_ff [dict get $worst offset_ff]
+  foreach {name value} [trim_figures $results] {
+    figure $name $value
+  }
   figure cal_cycles [largest $results cal_cycles]
 }
 

@@ -73,6 +73,7 @@ def read_trace(path, bits):
 def inband_power(samples, rate, band=BAND_HZ, segment=SEGMENT):
     """Power of the samples between the first bin above DC and `band`, from
     a Welch estimate (Hann window, half-overlapping segments, mean removed)."""
+    segment = min(segment, len(samples))
     frequency, density = signal.welch(samples, fs=rate, window="hann", nperseg=segment,
                                       noverlap=segment // 2, detrend="constant",
                                       scaling="density")
@@ -123,6 +124,18 @@ def loop_gain(figures, comparator, frequency):
     return comparator * lead * sense_mv_per_m * sensor * pulse_force
 
 
+def phase_margin(figures, comparator):
+    """180 degrees plus the phase of L where |L| falls through 1, the phase
+    unwrapped from 10 Hz, where the integral branch holds it near -90."""
+    frequency = np.logspace(1.0, math.log10(0.5 / TCYCLE), 4000)
+    gain = loop_gain(figures, comparator, frequency)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    crossing = np.nonzero(np.abs(gain) < 1.0)[0]
+    if len(crossing) == 0:
+        raise ValueError("the loop gain stays above 1 up to fs/2")
+    return float(180.0 + phase[crossing[0]])
+
+
 def predicted_inband(figures, comparator, error_variance, frequency):
     """White quantisation error through |QNTF|^2 over the same bins."""
     shaped = np.abs(1.0 / (1.0 + loop_gain(figures, comparator, frequency))) ** 2
@@ -152,6 +165,7 @@ def main(argv):
     print(f"quantisation_rms = {math.sqrt(error_variance):.6g}")
     print(f"inband_measured_db = {10.0 * math.log10(measured):.6g}")
     print(f"inband_predicted_db = {10.0 * math.log10(predicted):.6g}")
+    print(f"ntf_phase_margin_deg = {phase_margin(figures, comparator):.6g}")
     print(f"ntf_ratio_db = {ratio_db:.6g}")
     print(f"ntf_error_db = {abs(ratio_db):.6g}")
 
