@@ -373,7 +373,8 @@ proc model_run::trim {work params jobs} {
   figure cal_cycles [largest $results cal_cycles]
 }
 
-# acceleration from -2 to +2 g, and a 6 g shock of 2 ms
+# acceleration from -2 to +2 g, and a 6 g shock of 2 ms, with the charge
+# terms at their nominal values
 proc model_run::sweep {work params jobs} {
   variable cycle_us
   set lines {}
@@ -381,7 +382,8 @@ proc model_run::sweep {work params jobs} {
   for {set step -8} {$step <= 8} {incr step} {
     set accel [expr {$step * 0.25}]
     lappend accelerations $accel
-    lappend lines [run_line sweep_$step [list accel_g $accel settle 256 mean 4096]]
+    lappend lines [run_line sweep_$step [list accel_g $accel intq_sign 0 leak_sign 0 settle 256 \
+      mean 4096]]
   }
   set results [simulate $work $params $lines $jobs]
   set file [open $work/sweep.txt w]
@@ -400,13 +402,14 @@ proc model_run::sweep {work params jobs} {
   # shock 128 cycles after cal_done, 300 cycles (2 ms) long, 900 cycles traced after it
   set shock_cycles 300
   set line [run_line overload [list shock_g 6 shock_start 128 shock_cycles $shock_cycles \
-    settle 1 mean [expr {128 + $shock_cycles + 900}] trace 1]]
+    intq_sign 0 leak_sign 0 settle 1 mean [expr {128 + $shock_cycles + 900}] trace 1]]
   simulate $work $params [list $line] 1 $work/overload.txt
   figure overload_recovery_us [expr {$cycle_us * [recovery $work/overload.txt $shock_cycles]}]
 }
 
-# Cycles from the end of the shock until the 32-bit mean stays within 0.05
-# of full scale of zero for good, from the trace of the overload run.
+# Cycles from the end of the shock to the first cycle from which every 64-bit
+# running mean lies within 0.1 of full scale of zero, from the trace of the
+# overload run. A 64-bit window of the bitstream at rest stays well inside it.
 proc model_run::recovery {path shock_cycles} {
   set file [open $path]
   set bits {}
@@ -431,13 +434,13 @@ proc model_run::recovery {path shock_cycles} {
   }
   set shock_end [expr {$done_cycle + 128 + $shock_cycles}]
   set last_bad $shock_end
-  set window 32
+  set window 64
   for {set index $window} {$index <= [llength $bits]} {incr index} {
     set cycle [lindex $cycles [expr {$index - 1}]]
     if {$cycle < $shock_end} continue
     set sum [tcl::mathop::+ {*}[lrange $bits [expr {$index - $window}] [expr {$index - 1}]]]
     set mean [expr {2.0 * $sum / $window - 1.0}]
-    if {abs($mean) > 0.05} {
+    if {abs($mean) > 0.1} {
       set last_bad $cycle
     }
   }

@@ -125,7 +125,7 @@ proc write_trace {path done_cycle ones} {
   close $file
 }
 write_trace $work/trace_ok.txt 60 100
-check_near "recovery: 100 cycles of ones and a 32-cycle window" [model_run::recovery $work/trace_ok.txt 300] 130 2
+check_near "recovery: 100 cycles of ones and a 64-cycle window" [model_run::recovery $work/trace_ok.txt 300] 156 2
 write_trace $work/trace_long.txt 60 380
 check_error "recovery: never back" {model_run::recovery $work/trace_long.txt 300} "*had not recovered*"
 set file [open $work/trace_bad.txt w]
