@@ -8,18 +8,64 @@ set bench_root [file dirname [file dirname [file normalize [info script]]]]
 source $bench_root/scripts/model_run.tcl
 
 # block runs of the corner that signoff set up, into $SIGNOFF_DIR/params.txt
-proc run_blocks {work} {
+proc run_blocks {work options} {
   global bench_root
   set script $bench_root/scripts/block_params.tcl
   if {![file exists $script]} {
     error "no $script for the block runs"
   }
-  exec tclsh $script >@ stdout 2>@ stderr
+  exec tclsh $script {*}$options >@ stdout 2>@ stderr
   set params $work/params.txt
   if {![file readable $params]} {
     error "the block runs wrote no $params"
   }
   return $params
+}
+
+# Figures that a calibration run with electronic noise, the dummy mismatch
+# and the offsets behind the charge integrator off reads but does not depend
+# on: each trial then sees a constant v, and the search keeps only its sign.
+set stand_in {
+  cv_gain_mv_per_ff 0.72 vn_sense_uv 0 vn_reset_uv 0 vn_summing_uv 0 vn_integral_uv 0
+  kp 1.994 a 0.851 ki 0.0205 cal_gain 22.2 y_offset_mv 0 clamp_mv 450
+  comp_offset_mv 0 comp_hyst_mv 0 dummy_sigma_ff 0
+  int_q_normal_fc 0 int_q_cal_fc 0 int_q_sigma_fc 0 leak_sp_ff 0 leak_sum_pa 0
+  leak_imbalance_pct 0 pulse_us 1.617 vfb_v 0.899 cs_ff 5.15 cs_cal_ff 850 ci_ff 249.7
+}
+
+# the trim array's figures of a block run, with the stand-in figures beside them
+proc trim_params {source target} {
+  global stand_in
+  set file [open $source]
+  set text [read $file]
+  close $file
+  set figures {}
+  foreach line [split $text \n] {
+    if {[regexp {^\s*(trim_\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+      if {![string is double -strict $value]} {
+        error "$source: $name is not a number"
+      }
+      dict set figures $name $value
+    }
+  }
+  set names {trim_p_zero_ff trim_n_zero_ff}
+  for {set bit 0} {$bit < 7} {incr bit} {
+    lappend names trim_p_bit${bit}_ff trim_n_bit${bit}_ff
+  }
+  set file [open $target w]
+  puts $file "# trim array from $source; the other figures stand in for a calibration-only run"
+  foreach name $names {
+    if {![dict exists $figures $name]} {
+      close $file
+      error "$source lacks $name"
+    }
+    puts $file "$name = [dict get $figures $name]"
+  }
+  foreach {name value} $stand_in {
+    puts $file "$name = $value"
+  }
+  close $file
+  return $target
 }
 
 proc bench_main {argv} {
@@ -38,8 +84,12 @@ proc bench_main {argv} {
     error "SIGNOFF_DIR is not set; run the bench through signoff"
   }
   set work $env(SIGNOFF_DIR)
+  set trim_only [expr {[dict exists $passed --mode] && [dict get $passed --mode] eq "trim"}]
   if {$params eq ""} {
-    set params [run_blocks $work]
+    set params [run_blocks $work [expr {$trim_only ? {--only trim} : {}}]]
+  }
+  if {$trim_only} {
+    set params [trim_params $params $work/trim_params.txt]
   }
   model_run::main [concat [list $params --work $work/model] $passed]
 }
