@@ -4,7 +4,7 @@ BUILD := build
 CONFIG := signoff/ashcap.toml
 LOOP_RUN := $(BUILD)/signoff/ashcap.sim.loop/spec/loop/tt
 
-.PHONY: all cosim loop test crossed cal-sweep layout clean
+.PHONY: all cosim loop test model-tests model-sweep crossed cal-sweep layout clean
 
 all: cosim
 
@@ -22,8 +22,14 @@ loop: cosim layout
 	gnuplot -e "datafile='$(LOOP_RUN)/loop_cycles.txt'; pngfile='$(BUILD)/loop_tt.png'" scripts/loop_plot.gp
 	@echo "plot: $(BUILD)/loop_tt.png"
 
-# the test command: sign-off of every configuration, then the open items
-test: cosim layout
+# the model's own tests
+model-tests:
+	sh scripts/install_packages.sh
+	tclsh tests/test_model_run.tcl
+	python3 tests/test_spectra.py
+
+# the test command: the model's tests, sign-off of every configuration, then the open items
+test: cosim layout model-tests
 	@status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -36,6 +42,10 @@ test: cosim layout
 crossed: cosim layout
 	@status=0; signoff run signoff/crossed/ashcap_crossed.toml || status=$$?; \
 	cat $(BUILD)/signoff/ashcap_crossed/spec/table.md; exit $$status
+
+# acceleration sweep and 6 g overload of the model at tt, outside CI
+model-sweep: cosim layout
+	signoff sim $(CONFIG) model_sweep --corner tt
 
 # calibration over the trim range, nominal circuit at tt
 cal-sweep: cosim layout
