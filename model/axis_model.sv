@@ -165,13 +165,10 @@ module axis_model #(
   // one white sample a cycle of a cint_noise term, as sense capacitance
   // The term is referred to a voltage in series with one 2 pF sense
   // capacitor, so a sample carries 2 pF x vn x sqrt(fs/2) of charge.
-  // The term is referred to a voltage in series with one 2 pF sense
-  // capacitor, so a sample carries 2 pF x vn x sqrt(fs/2) of charge.
-  // $dist_normal gives integers, so it draws in millionths of a sigma.
+  // $dist_normal gives integers, so the sigma is kept per millionth.
   function real noise_sigma_ff(input real vn_uv);
     return 1.0e15 * C0 * vn_uv * 1.0e-6 * $sqrt(0.5 / TCYCLE) / VS * 1.0e-6;
   endfunction
-
 
   task restart();
     x = 0.0;
