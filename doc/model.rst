@@ -53,8 +53,9 @@ The charge integrator inverts, so that
 in normal operation, clipped at its linear range of 300 fF. In calibration the
 dummy pair's difference replaces the sense capacitors, and its sign follows
 ``chop``. The electrode leakage (``leak_sp_ff``) flows in normal operation only.
-The trim array adds ``trim_p_*`` (the array on sp, t7 = 1, positive weights)
-or ``trim_n_*`` (on sn, negative) from their measured bit weights.
+The trim array adds its measured bit weights, ``trim_n_*`` with t7 = 1, which
+joins the array to sp (positive, sp less sn), or ``trim_p_*`` with t7 = 0, the
+array on sn (negative).
 
 The loop integrator gives
 

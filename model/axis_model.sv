@@ -153,12 +153,13 @@ module axis_model #(
   endfunction
 
   // trim array from its measured bit weights
-  // trim_p_* are the weights with the array on sp (t7 = 1), trim_n_* on sn.
+  // trim_p_* are the weights with t7 = 0, which joins the array to sn, and
+  // trim_n_* those with t7 = 1, the array on sp, each as sp less sn.
   function real trim_ff(input logic [7:0] value);
     real sum;
-    sum = value[7] ? trim_p_zero_ff : trim_n_zero_ff;
+    sum = value[7] ? trim_n_zero_ff : trim_p_zero_ff;
     for (int i = 0; i < 7; i++)
-      if (value[i]) sum += value[7] ? trim_p_ff[i] : trim_n_ff[i];
+      if (value[i]) sum += value[7] ? trim_n_ff[i] : trim_p_ff[i];
     return sum;
   endfunction
 

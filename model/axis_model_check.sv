@@ -40,11 +40,11 @@ module axis_model_check;
     dut.vn_summing_uv = 0.0;
     dut.vn_integral_uv = 0.0;
     for (int i = 0; i < 7; i++) begin
-      dut.trim_p_ff[i] = 0.82 * (1 << i);
-      dut.trim_n_ff[i] = -0.82 * (1 << i);
+      dut.trim_p_ff[i] = -0.82 * (1 << i);
+      dut.trim_n_ff[i] = 0.82 * (1 << i);
     end
-    dut.trim_p_zero_ff = 0.01;
-    dut.trim_n_zero_ff = -0.02;
+    dut.trim_p_zero_ff = -0.02;
+    dut.trim_n_zero_ff = 0.01;
     dut.prepare();
 
     // static displacement under 1 g toward stator_bottom is m g / k

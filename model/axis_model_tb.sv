@@ -120,9 +120,9 @@ module axis_model_tb #(
 
     // The array adds top capacitance only when t7 joins it to sp, which is
     // how the search uses the sign bit, so the two sets must have these signs.
-    if (sum_p <= 0.0 || sum_n >= 0.0)
-      $fatal(1, "trim_p_* must be the weights with the array on sp (t7 = 1, positive) and trim_n_* on sn (negative)");
-    lsb_ff = (sum_p - sum_n) / 254.0;
+    if (sum_p >= 0.0 || sum_n <= 0.0)
+      $fatal(1, "trim_p_* (t7 = 0, array on sn) must be negative and trim_n_* (t7 = 1, on sp) positive");
+    lsb_ff = (sum_n - sum_p) / 254.0;
 
     if (dut.cv_gain_mv_per_ff <= 0.0) $fatal(1, "cv_gain_mv_per_ff must be the positive gain magnitude");
     if (dut.pulse_us <= 0.0 || dut.pulse_us * 1.0e-6 > dut.PULSE_END)

@@ -159,7 +159,7 @@ params_copy $work/missing.txt kp {}
 check_error "model: params without kp" {model_run::simulate $work $work/missing.txt $one_run} "model run failed*"
 params_copy $work/garbled.txt "" {ki {ki = 0.0205x}}
 check_error "model: garbled number" {model_run::simulate $work $work/garbled.txt $one_run} "model run failed*"
-params_copy $work/swapped.txt "" {trim_p_bit6_ff {trim_p_bit6_ff = -200}}
+params_copy $work/swapped.txt "" {trim_n_bit6_ff {trim_n_bit6_ff = -200}}
 check_error "model: trim sets of the wrong sign" {model_run::simulate $work $work/swapped.txt $one_run} "model run failed*"
 check_error "driver: no params file" {model_run::main [list $work/none.txt --work $work]} "no readable params file*"
 check_error "driver: unknown mode" {model_run::main [list $dev_params --mode nothing --work $work]} "unknown mode*"
