@@ -27,6 +27,14 @@ voffset offset_source 0 pulse({offset_low} {offset_high} {1.666667u + 10n} 5n 5n
 roffset offset_source offset_drive 1k
 coffset xaxis.sp offset_drive {max(abs(offset_ff), 0.001)*1f}
 
+* known step for the C-V gain, 10 fF at sp driven like the rotor from cycle 67 on
+* The residual is read by cycle 66, and the drive starts after that, so the
+* step takes no time point from the earlier cycles.
+.param tgain={67*tcycle + tslot + 10n}
+vgain gain_source 0 pwl(0 0.25 {tgain} 0.25 {tgain+5n} 0.65)
+rgain gain_source gain_drive 1k
+cgain xaxis.sp gain_drive 10f
+
 xaxis vdd 0 phi1 phi2 phi3 phi4 pgood vrl vrh vfb vcmc vcm rotor stator_top
 + stator_bottom bitstream cal_done ashcap_axis
 cbitstream bitstream 0 20f
@@ -49,7 +57,7 @@ let half = vddv/2
 meas tran tcaldone when v(cal_done)=$&half rise=1
 let first = ceil((tcaldone - 10e-9)/$tcycle) + 1
 
-* residual v(n) - v(reset) over four cycles, 0.8 mV/fF and 0.31 % of full scale per fF
+* residual v(n) - v(reset) over four cycles
 let sum = 0
 let k = first
 while k < first + 4
@@ -61,11 +69,26 @@ while k < first + 4
   let k = k + 1
 end
 let residual_mv = sum/4*1e3
-let residual_ff = residual_mv/0.8
-let offset_pct = abs(residual_ff)*0.31
-echo "residual_mv = $&residual_mv"
-echo "offset_pct = $&offset_pct"
-let residual_lsb = residual_ff/0.821
-echo "residual_lsb = $&residual_lsb"
+
+* C-V gain from the 10 fF step in cycle 67, less the residual
+let k = 67
+if first + 4 > k
+  echo "cal_mismatch: calibration ended too late for the gain step"
+else
+  let treset = 10e-9 + k*$tcycle + $tslot - 15e-9
+  let theld = 10e-9 + k*$tcycle + 3*$tslot - 15e-9
+  meas tran vreset find vdiff_wave at=$&treset
+  meas tran vheld find vdiff_wave at=$&theld
+  let gain_mv_per_ff = abs(1e3*(vheld - vreset) - residual_mv)/10
+
+  * residual as sense capacitance, 0.31% of full scale per fF
+  let residual_ff = residual_mv/gain_mv_per_ff
+  let offset_pct = abs(residual_ff)*0.31
+  let residual_lsb = residual_ff/0.821
+  echo "residual_mv = $&residual_mv"
+  echo "gain_mv_per_ff = $&gain_mv_per_ff"
+  echo "offset_pct = $&offset_pct"
+  echo "residual_lsb = $&residual_lsb"
+end
 .endc
 .end

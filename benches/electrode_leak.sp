@@ -58,8 +58,8 @@ cstepn stepn sn 10f
 
 * The run starts from zero with uic, since most switched nodes float in every phase.
 .options method=trap
-.save v(stator_top) v(stator_bottom) v(p4d) v(vdd) v(vp) v(vn)
-.tran 20n {ncycles*tcycle+2*tslot} 0 20n uic
+.save v(stator_top) v(stator_bottom) v(p4d) v(vdd) v(vp) v(vn) v(vrh) v(vrl)
+.tran 20n {ncycles*tcycle+tslot+1.35u} 0 20n uic
 
 .control
 set num_threads=1
@@ -119,6 +119,13 @@ meas tran v_after find v_diff at=$&tstep_after
 let mv_per_fc = 1e3*(v_after - v_before - (v1_late - v1_early)*(tstep_after - tstep_before)/half)/8
 echo mv_per_fc = $&mv_per_fc
 
+* the same as v per fF of sense capacitance, which moves vs times that charge
+meas tran vrh_level avg v(vrh) from=$&a1 to=$&b1
+meas tran vrl_level avg v(vrl) from=$&a1 to=$&b1
+let vs = vrh_level - vrl_level
+let gain_mv_per_ff = abs(mv_per_fc)*vs
+echo gain_mv_per_ff = $&gain_mv_per_ff
+
 * charge over the whole of phases 2 and 3, averaged over the two cycles
 * The electrodes are cut from sp and sn in phase 4, so its drift holds only the other leaks
 * onto the summing nodes (reset and CDS switches, OTA input, trim array), which stay as they
@@ -130,8 +137,11 @@ let dv_cycle = slot*(drift_2 + drift_3 - 2*drift_4)/(2*half)
 let q_diff_fc = 1e3*dv_cycle/mv_per_fc
 echo q_diff_fc = $&q_diff_fc
 
-* 1% of full scale is 3.2 fF of differential sense capacitance, 1.28 fC at vs = 0.40 V
-let offset_pct = abs(q_diff_fc)/1.28
+* as sense capacitance at the gain measured above, 0.31% of full scale per fF
+* The charge into sp acts like a larger top sense capacitor, q/vs of it.
+let q_diff_ff = q_diff_fc/vs
+let offset_pct = abs(1e3*dv_cycle)/gain_mv_per_ff*0.31
+echo q_diff_ff = $&q_diff_ff
 echo offset_pct = $&offset_pct
 
 * stator drive in phase 4, from p4d at mid-rail to within 5 mV of the level at the end of phase 4
