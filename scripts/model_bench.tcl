@@ -6,20 +6,36 @@
 
 set bench_root [file dirname [file dirname [file normalize [info script]]]]
 source $bench_root/scripts/model_run.tcl
+source $bench_root/scripts/spice_deck.tcl
 
 # block runs of the corner that signoff set up, into $SIGNOFF_DIR/params.txt
-proc run_blocks {work options} {
+proc run_blocks {work} {
   global bench_root
-  set script $bench_root/scripts/block_params.tcl
-  if {![file exists $script]} {
-    error "no $script for the block runs"
-  }
-  exec tclsh $script {*}$options >@ stdout 2>@ stderr
+  exec tclsh $bench_root/scripts/block_params.tcl >@ stdout 2>@ stderr
   set params $work/params.txt
   if {![file readable $params]} {
     error "the block runs wrote no $params"
   }
   return $params
+}
+
+# the trim array's block run alone
+proc run_trim_block {work} {
+  global bench_root
+  set names {trim_p_zero_ff trim_n_zero_ff}
+  for {set bit 0} {$bit < 7} {incr bit} {
+    lappend names trim_p_bit${bit}_ff trim_n_bit${bit}_ff
+  }
+  set deck [spice_deck::assemble $bench_root/benches/params/trim_bits.sp]
+  set values [spice_deck::run trim $deck $names]
+  set path $work/trim_block.txt
+  set file [open $path w]
+  foreach name $names {
+    puts $file "$name = [dict get $values $name]"
+  }
+  close $file
+  puts "cpu_trim_s = [dict get $values cpu_seconds]"
+  return $path
 }
 
 # Figures that a calibration run with electronic noise, the dummy mismatch
@@ -85,8 +101,10 @@ proc bench_main {argv} {
   }
   set work $env(SIGNOFF_DIR)
   set trim_only [expr {[dict exists $passed --mode] && [dict get $passed --mode] eq "trim"}]
-  if {$params eq ""} {
-    set params [run_blocks $work [expr {$trim_only ? {--only trim} : {}}]]
+  if {$params eq "" && $trim_only} {
+    set params [run_trim_block $work]
+  } elseif {$params eq ""} {
+    set params [run_blocks $work]
   }
   if {$trim_only} {
     set params [trim_params $params $work/trim_params.txt]
