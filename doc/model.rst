@@ -104,7 +104,7 @@ that signoff set up, which write ``params.txt``.
      - 17 offsets from -80 to +80 fF, both dummy signs, 20 seeds, every term on,
        2048 bits after 32 cycles; the same offsets with the trim held at code
        zero; each term alone at 9 offsets; calibration alone every 0.5 fF; 2^16
-       bits at 0.37 g without electronic noise
+       bits at each of 0.11, 0.37, 0.73 and 1.13 g without electronic noise
      - offset_max_pct, offset_worst_ff, offset_before_pct, cal_cycles,
        residual_max_lsb, pct_per_ff, term_*_pct, ntf_error_db
    * - trim
@@ -118,6 +118,13 @@ that signoff set up, which write ``params.txt``.
    * - sweep
      - -2 to +2 g in 0.25 g steps, 4096 bits each, and a 6 g shock of 2 ms
      - sweep_error_max_fs, overload_recovery_us, files sweep.txt and overload.txt
+   * - ntf
+     - the noise transfer runs of the bench mode alone
+     - ntf_error_db
+
+A traced run writes one line a cycle to LABEL.txt in the run folder (cycle,
+bit, v in mV, y in mV, x in nm, cal, cal_done, trim code, acceleration in g),
+for example ``loop.txt`` and ``overload.txt``.
 
 A mean over 2048 bits of plus or minus one moves in steps of 0.098% of full
 scale. The residual is the offset that calibration leaves at the charge
@@ -133,7 +140,8 @@ softening included, the force of cycle n reaching x at the end of phase 3 of
 cycle n + 1), the lead compensator and the C-V gain, and compares the white
 quantisation error through 1/(1 + L) with the bitstream's Welch spectrum (Hann
 window, 16384-bit segments, half overlapping) from the first bin above DC to
-500 Hz.
+500 Hz. Each of the four inputs gets its own comparator gain, and the powers are
+summed over them, because one steady input makes its own tones.
 
 Tests
 -----

@@ -138,6 +138,7 @@ module axis_model_tb #(
   int shock_start, shock_cycles, settle, mean_cycles, seed, trace;
   string origin;
 
+  string trace_prefix;
   int trace_fd;
   int cycle, done_cycle, ones, counted, window_start;
   bit counting;
@@ -193,6 +194,10 @@ module axis_model_tb #(
     dut.seed_reset = 4 * seed + 2;
     dut.seed_summing = 4 * seed + 3;
     dut.seed_integral = 4 * seed + 4;
+    if (trace) begin
+      trace_fd = $fopen({trace_prefix, label, ".txt"}, "w");
+      if (trace_fd == 0) $fatal(1, "trace file %s%s.txt cannot be written", trace_prefix, label);
+    end
     ones = 0;
     counted = 0;
     cycle = 0;
@@ -232,22 +237,26 @@ module axis_model_tb #(
     end
     counting = 0;
     mean = mean_cycles > 0 ? 2.0 * ones / mean_cycles - 1.0 : 0.0;
+    if (trace) begin
+      $fclose(trace_fd);
+      trace_fd = 0;
+    end
     $display("run %s offset_ff %.3f cal_cycles %0d code %0d trim_ff %.6f residual_ff %.6f residual_lsb %.6f q_normal_fc %.6f mean %.8f bits %0d first %0d",
              label, offset_ff, cal_cycles, dut.trim, dut.trim_ff(trim ? dut.trim : 8'd0), residual_ff,
              residual_ff / lsb_ff, dut.q_normal_fc, mean, counted, window_start);
   endtask
 
   initial begin
-    string params_path, runs_path, trace_path, line;
+    string params_path, runs_path, line;
     int fd, count;
 
     if (!$value$plusargs("params=%s", params_path)) $fatal(1, "no +params=FILE");
     if (!$value$plusargs("runs=%s", runs_path)) $fatal(1, "no +runs=FILE");
+
+    // a traced run writes PREFIX followed by its label and .txt
     trace_fd = 0;
-    if ($value$plusargs("trace=%s", trace_path)) begin
-      trace_fd = $fopen(trace_path, "w");
-      if (trace_fd == 0) $fatal(1, "trace file %s cannot be written", trace_path);
-    end
+    trace_prefix = "";
+    void'($value$plusargs("trace=%s", trace_prefix));
 
     load_figures(params_path);
     set_figures();
@@ -265,10 +274,10 @@ module axis_model_tb #(
       if (count <= 0 || label.substr(0, 0) == "#") continue;
       if (count != 19) $fatal(1, "run list %s: bad line: %s", runs_path, line);
       if (origin != "pgood" && origin != "done") $fatal(1, "run %s: origin must be pgood or done", label);
+      if (trace && trace_prefix == "") $fatal(1, "run %s is traced, but no +trace=PREFIX is given", label);
       run_case();
     end
     $fclose(fd);
-    if (trace_fd != 0) $fclose(trace_fd);
     $display("model runs complete");
     $finish;
   end

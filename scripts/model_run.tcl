@@ -61,12 +61,10 @@ proc model_run::compile {work} {
 }
 
 # Runs the lines in up to jobs Icarus processes, each with its own files,
-# and returns the parsed results in the order of the lines.
-proc model_run::simulate {work params lines {jobs 1} {trace ""}} {
+# and returns the parsed results in the order of the lines. A traced run
+# writes its cycles to $work/LABEL.txt.
+proc model_run::simulate {work params lines {jobs 1}} {
   set image [compile $work]
-  if {$trace ne "" && $jobs != 1} {
-    error "a traced run takes one process"
-  }
   set count [expr {min($jobs, [llength $lines])}]
   set pipes {}
   for {set job 0} {$job < $count} {incr job} {
@@ -79,10 +77,7 @@ proc model_run::simulate {work params lines {jobs 1} {trace ""}} {
     puts $file "# [join $model_run::fields { }]"
     puts $file [join $part \n]
     close $file
-    set command [list vvp -n $image +params=$params +runs=$runs]
-    if {$trace ne ""} {
-      lappend command +trace=$trace
-    }
+    set command [list vvp -n $image +params=$params +runs=$runs +trace=$work/]
     lappend pipes [open |[concat $command [list > $work/out_$job.txt 2>@1]] w]
   }
 
@@ -350,7 +345,7 @@ proc model_run::bench {work params jobs} {
   foreach {name value} [bench_figures [simulate $work $params $lines $jobs]] {
     figure $name $value
   }
-  ntf $work $params
+  ntf $work $params $jobs
 }
 
 # the loop testbench's run: +0.5 g from power-good, 400 cycles, no mismatch
@@ -359,7 +354,7 @@ proc model_run::bench {work params jobs} {
 proc model_run::loop {work params} {
   set line [run_line loop [list accel_g 0.5 intq_sign 0 leak_sign 0 noise 0 origin pgood \
     settle 143 mean 256 trace 1]]
-  set result [lindex [simulate $work $params [list $line] 1 $work/loop_model.txt] 0]
+  set result [lindex [simulate $work $params [list $line]] 0]
   figure model_mean256 [dict get $result mean]
   figure model_cal_cycles [dict get $result cal_cycles]
 }
@@ -403,7 +398,7 @@ proc model_run::sweep {work params jobs} {
   set shock_cycles 300
   set line [run_line overload [list shock_g 6 shock_start 128 shock_cycles $shock_cycles \
     intq_sign 0 leak_sign 0 settle 1 mean [expr {128 + $shock_cycles + 900}] trace 1]]
-  simulate $work $params [list $line] 1 $work/overload.txt
+  simulate $work $params [list $line]
   figure overload_recovery_us [expr {$cycle_us * [recovery $work/overload.txt $shock_cycles]}]
 }
 
@@ -451,14 +446,20 @@ proc model_run::recovery {path shock_cycles} {
 }
 
 # quantisation noise against the linearised loop, electronic noise off
-# 2^16 bits at 0.37 g after 256 cycles of settling
-proc model_run::ntf {work params} {
+# 2^16 bits after 256 cycles of settling at each of four inputs, because the
+# in-band noise of one steady input depends on the tones it happens to make
+proc model_run::ntf {work params {jobs 2}} {
   global model_root
-  set line [run_line ntf [list accel_g 0.37 intq_sign 0 leak_sign 0 noise 0 settle 256 \
-    mean 65536 trace 1]]
-  simulate $work $params [list $line] 1 $work/ntf_trace.txt
-  set output [exec python3 $model_root/scripts/model_spectra.py $params $work/ntf_trace.txt 2>@1]
-  puts $output
+  set lines {}
+  set traces {}
+  foreach accel {0.11 0.37 0.73 1.13} {
+    set label ntf_$accel
+    lappend lines [run_line $label [list accel_g $accel intq_sign 0 leak_sign 0 noise 0 \
+      settle 256 mean 65536 trace 1]]
+    lappend traces $work/$label.txt
+  }
+  simulate $work $params $lines $jobs
+  puts [exec python3 $model_root/scripts/model_spectra.py $params {*}$traces 2>@1]
 }
 
 proc model_run::main {argv} {
@@ -502,7 +503,7 @@ proc model_run::main {argv} {
     loop { loop $work $params }
     trim { trim $work $params $jobs }
     sweep { sweep $work $params $jobs }
-    ntf { ntf $work $params }
+    ntf { ntf $work $params $jobs }
     default { error "unknown mode $mode" }
   }
 }

@@ -3,7 +3,7 @@
 linearised noise transfer function, after "Design and noise analysis of a
 sigma-delta capacitive micromachined accelerometer", Section 3.3.
 
-    python3 scripts/model_spectra.py PARAMS TRACE [--bits N]
+    python3 scripts/model_spectra.py PARAMS TRACE [TRACE ...] [--bits N]
 """
 
 import argparse
@@ -146,26 +146,37 @@ def predicted_inband(figures, comparator, error_variance, frequency):
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("params")
-    parser.add_argument("trace")
+    parser.add_argument("traces", nargs="+", metavar="trace")
     parser.add_argument("--bits", type=int, default=65536)
     options = parser.parse_args(argv)
 
     figures = read_params(options.params)
-    bits, y = read_trace(options.trace, options.bits)
 
-    # the comparator gives 1 for y below zero
-    comparator, error_variance = comparator_gain(-y, bits)
-    measured, frequency = inband_power(bits, 1.0 / TCYCLE)
-    predicted = predicted_inband(figures, comparator, error_variance, frequency)
+    # each run with its own comparator gain, the powers summed over the runs
+    measured = 0.0
+    predicted = 0.0
+    gains = []
+    errors = []
+    for trace in options.traces:
+        bits, y = read_trace(trace, options.bits)
+
+        # the comparator gives 1 for y below zero
+        comparator, error_variance = comparator_gain(-y, bits)
+        power, frequency = inband_power(bits, 1.0 / TCYCLE)
+        measured += power
+        predicted += predicted_inband(figures, comparator, error_variance, frequency)
+        gains.append(comparator)
+        errors.append(math.sqrt(error_variance))
     if measured <= 0.0 or predicted <= 0.0:
         raise ValueError("in-band noise power is not positive")
     ratio_db = 10.0 * math.log10(measured / predicted)
 
-    print(f"comparator_gain_per_mv = {comparator:.6g}")
-    print(f"quantisation_rms = {math.sqrt(error_variance):.6g}")
+    print(f"comparator_gain_min_per_mv = {min(gains):.6g}")
+    print(f"comparator_gain_max_per_mv = {max(gains):.6g}")
+    print(f"quantisation_rms = {sum(errors) / len(errors):.6g}")
     print(f"inband_measured_db = {10.0 * math.log10(measured):.6g}")
     print(f"inband_predicted_db = {10.0 * math.log10(predicted):.6g}")
-    print(f"ntf_phase_margin_deg = {phase_margin(figures, comparator):.6g}")
+    print(f"ntf_phase_margin_deg = {phase_margin(figures, min(gains)):.6g}")
     print(f"ntf_ratio_db = {ratio_db:.6g}")
     print(f"ntf_error_db = {abs(ratio_db):.6g}")
 
