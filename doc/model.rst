@@ -28,7 +28,7 @@ does at the end of the phase.
      - the same
      - v from the sense capacitors and every charge term, y, the comparator's decision
    * - 4
-     - the bit's stator at vfb for pulse_us, ending 1.657 us into the slot, rotor at vss
+     - the bit's stator at vfb for pulse_us from 40 ns into the slot, rotor at vss
      - Cd takes v
 
 In calibration the electrodes are parked, so no force acts, and the

@@ -32,9 +32,11 @@ module axis_model #(
   localparam real TSLOT = TCYCLE / 4.0;
   localparam real VS = 0.40;
 
-  // The feedback stator falls with phase 4, 10 ns of gap plus 1647 ns into
-  // the slot, so the pulse is placed to end there.
-  localparam real PULSE_END = 1.657e-6;
+  // The pulsed stator reaches vfb about 40 ns into the phase-4 slot (10 ns of
+  // gap, p4d and its own rise). pulse_us is the force-equivalent width, which
+  // takes in the float at vfb after phase 4 until the next phase-1 reset, so
+  // the pulse may run on into the next slot.
+  localparam real PULSE_START = 40.0e-9;
 
   localparam int RESET = 0, SENSE = 1, BEFORE_PULSE = 2, PULSE = 3;
 
@@ -119,9 +121,9 @@ module axis_model #(
     reset_sigma_ff = noise_sigma_ff(vn_reset_uv);
     summing_sigma_ff = noise_sigma_ff(vn_summing_uv);
     integral_sigma_ff = noise_sigma_ff(vn_integral_uv);
-    set_segment(RESET, TSLOT - PULSE_END + TSLOT, 1);
+    set_segment(RESET, 2.0 * TSLOT - PULSE_START - pulse_us * 1.0e-6, 1);
     set_segment(SENSE, TSLOT, STEPS);
-    set_segment(BEFORE_PULSE, PULSE_END - pulse_us * 1.0e-6, 1);
+    set_segment(BEFORE_PULSE, PULSE_START, 1);
     set_segment(PULSE, pulse_us * 1.0e-6, STEPS);
   endtask
 
@@ -203,7 +205,7 @@ module axis_model #(
     end
     v_mv = 0.0;
 
-    // the rest of phase 4 after the pulse, and phase 1, with no voltage on the electrodes
+    // from the end of the pulse to the end of phase 1, with no voltage on the electrodes
     move(RESET, 0.0, 0.0);
   end
 

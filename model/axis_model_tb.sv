@@ -125,8 +125,8 @@ module axis_model_tb #(
     lsb_ff = (sum_n - sum_p) / 254.0;
 
     if (dut.cv_gain_mv_per_ff <= 0.0) $fatal(1, "cv_gain_mv_per_ff must be the positive gain magnitude");
-    if (dut.pulse_us <= 0.0 || dut.pulse_us * 1.0e-6 > dut.PULSE_END)
-      $fatal(1, "pulse_us %g does not fit in phase 4", dut.pulse_us);
+    if (dut.pulse_us <= 0.0 || dut.pulse_us * 1.0e-6 > 2.0 * dut.TSLOT - dut.PULSE_START)
+      $fatal(1, "pulse_us %g does not fit in phases 4 and 1", dut.pulse_us);
     if (dut.ci_ff <= 0.0) $fatal(1, "ci_ff must be positive");
     dut.prepare();
   endtask

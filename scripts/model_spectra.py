@@ -22,7 +22,7 @@ GAP = 2.0e-6
 VS = 0.40
 TCYCLE = 6.666667e-6
 TSLOT = TCYCLE / 4.0
-PULSE_END = 1.657e-6
+PULSE_START = 40.0e-9
 
 BAND_HZ = 500.0
 SEGMENT = 16384
@@ -108,7 +108,7 @@ def sensor_model(figures):
     augmented[:2, :2] = system
     augmented[:2, 2] = drive
     after_pulse = linalg.expm(augmented * pulse)[:2, 2]
-    start = linalg.expm(system * (TCYCLE - PULSE_END)) @ after_pulse
+    start = linalg.expm(system * (TCYCLE - PULSE_START - pulse)) @ after_pulse
     return linalg.expm(system * TCYCLE), start, stiffness
 
 
