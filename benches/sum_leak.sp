@@ -101,6 +101,7 @@ set cs = "$&cs"
 let leak_sump_pa = ($sump_pa[1] + $sump_pa[2] + $sump_pa[3] + $sump_pa[4])/4
 let leak_sumn_pa = ($sumn_pa[1] + $sumn_pa[2] + $sumn_pa[3] + $sumn_pa[4])/4
 let leak_sum_pa = (leak_sump_pa + leak_sumn_pa)/2
+let leak_diff_pa = leak_sump_pa - leak_sumn_pa
 let diff_y50 = ($sump_pa[5] + $sump_pa[6] + $sump_pa[7] + $sump_pa[8])/4
 let diff_y50 = diff_y50 - ($sumn_pa[5] + $sumn_pa[6] + $sumn_pa[7] + $sumn_pa[8])/4
 let leak_diff_y50_pa = diff_y50
@@ -117,9 +118,11 @@ ac lin 1 100k 100k
 let gain_mv_per_ff = 1e3*mag(v(cv_vp) - v(cv_vn))*$vs*1e-15/2e-12
 
 * offset from a stated imbalance between the two nodes
-* The kit's mismatch model draws no leakage, so the imbalance is stated. We take
-* 10%: the two sides are drawn alike, but junction leakage of small diffusions
-* at 85 C varies by that much between neighbouring devices.
+* Most of the current is the gate tunnelling of the Miller OTA's input pair,
+* with the gate-edge junction leakage of the reset switches added at 85 C. The
+* kit's mismatch reaches it only through threshold and mobility (1 to 7%
+* between the nodes in four samples at tt and fast_hot) and draws no
+* tunnelling or junction mismatch of its own, so we state 10%.
 let leak_imbalance_pct = 10
 let tcycle = 6.666667e-6
 let q_diff = abs($leak_sum_pa)*1e-12*leak_imbalance_pct/100*tcycle
@@ -128,6 +131,7 @@ let cs_ff = 1e15*$cs
 echo "leak_sump_pa = $&leak_sump_pa"
 echo "leak_sumn_pa = $&leak_sumn_pa"
 echo "leak_sum_pa = $&leak_sum_pa"
+echo "leak_diff_pa = $&leak_diff_pa"
 echo "leak_diff_y50_pa = $&leak_diff_y50_pa"
 echo "leak_imbalance_pct = $&leak_imbalance_pct"
 echo "leak_sum_offset_pct = $&leak_sum_offset_pct"
