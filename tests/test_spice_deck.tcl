@@ -91,9 +91,9 @@ expect_error "no netlist" {spice_deck::assemble $bench} {SIGNOFF_NETLIST is not 
 set env(SIGNOFF_NETLIST) [write empty_cells.spice "* no cells\n"]
 set env(SIGNOFF_DIR) $scratch
 set divider [write divider.sp "divider\nv1 a 0 1.2\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet ratio = v(b)/v(a)\necho \"ratio = \$&ratio\"\n.endc\n.end\n"]
-expect "ngspice known answer" {
-    format %.4f [dict get [spice_deck::run divider [spice_deck::assemble $divider] {ratio}] ratio]
-} {0.7500}
+set values [spice_deck::run divider [spice_deck::assemble $divider] {ratio}]
+expect "ngspice known answer" {format %.4f [dict get $values ratio]} {0.7500}
+expect "ngspice CPU time" {expr {[dict get $values cpu_seconds] >= 0}} 1
 set broken [write broken.sp "broken\nv1 a 0 1.2\nr1 a b 1k\n.control\nop\necho \"ratio = \$&ratio\"\n.endc\n.end\n"]
 expect_error "ngspice broken deck" {spice_deck::run broken [spice_deck::assemble $broken] {ratio}} {broken.log line [0-9]+: Error}
 
