@@ -36,15 +36,19 @@ vscalb acalb 0 {vdd}
 
 * summing nodes held where the Miller OTA keeps them, y around the same level
 * The current each source takes from its node is the leakage into that node.
+* The OTA's inputs have their own sources, because its gate current and the
+* switches' leakage flow in opposite directions and do not share a mismatch.
 vsum_level sum_level 0 0.70
 vsump sump sum_level 0
 vsumn sumn sum_level 0
+votap ota_sump sum_level 0
+votan ota_sumn sum_level 0
 vyp yp 0 {0.70 + 0.5e-3*y_mv}
 vyn yn 0 {0.70 - 0.5e-3*y_mv}
 vv_level v_level 0 0.35
 
 xnet sump sumn yp yn v_level v_level ap1b ap2b ap3b ap4d arst arstb acal acalb sum_level vdd 0 int_switches
-xota sumn sump yp yn vcm ib_int vdd 0 miller_ota
+xota ota_sumn ota_sump yp yn vcm ib_int vdd 0 miller_ota
 
 * plates that float in this phase, held at the level they keep
 * In normal operation the Cs and Cs_cal plates stay near vcm and the lead
@@ -68,8 +72,10 @@ compose cp1b values 0 1 1 1
 compose cp2b values 1 0 1 1
 compose cp3b values 1 1 0 1
 compose cp4d values 0 0 0 1
-set sump_pa = ( )
-set sumn_pa = ( )
+set switches_p = ( )
+set switches_n = ( )
+set ota_p = ( )
+set ota_n = ( )
 foreach y 0 50
   let k = 0
   while k < 4
@@ -84,27 +90,41 @@ foreach y 0 50
     alterparam y_mv = $y
     reset
     op
-    let into_p = 1e12*i(vsump)
-    let into_n = 1e12*i(vsumn)
-    set sump_pa = ( $sump_pa "$&into_p" )
-    set sumn_pa = ( $sumn_pa "$&into_n" )
+    let into = 1e12*i(vsump)
+    set switches_p = ( $switches_p "$&into" )
+    let into = 1e12*i(vsumn)
+    set switches_n = ( $switches_n "$&into" )
+    let into = 1e12*i(votap)
+    set ota_p = ( $ota_p "$&into" )
+    let into = 1e12*i(votan)
+    set ota_n = ( $ota_n "$&into" )
     setplot const
     let k = k + 1
   end
 end
-echo "sump by phase, y at zero and at 50 mV: $sump_pa"
-echo "sumn by phase, y at zero and at 50 mV: $sumn_pa"
+echo "switches into sump by phase, y at zero and at 50 mV: $switches_p"
+echo "OTA input into sump by phase, y at zero and at 50 mV: $ota_p"
 let cs = @c.xnet.xcsp.c1[capacitance]
 set cs = "$&cs"
 
 * each slot is a quarter of the cycle
-let leak_sump_pa = ($sump_pa[1] + $sump_pa[2] + $sump_pa[3] + $sump_pa[4])/4
-let leak_sumn_pa = ($sumn_pa[1] + $sumn_pa[2] + $sumn_pa[3] + $sumn_pa[4])/4
-let leak_sum_pa = (leak_sump_pa + leak_sumn_pa)/2
+let sw_p = ($switches_p[1] + $switches_p[2] + $switches_p[3] + $switches_p[4])/4
+let sw_n = ($switches_n[1] + $switches_n[2] + $switches_n[3] + $switches_n[4])/4
+let in_p = ($ota_p[1] + $ota_p[2] + $ota_p[3] + $ota_p[4])/4
+let in_n = ($ota_n[1] + $ota_n[2] + $ota_n[3] + $ota_n[4])/4
+let sw_p50 = ($switches_p[5] + $switches_p[6] + $switches_p[7] + $switches_p[8])/4
+let sw_n50 = ($switches_n[5] + $switches_n[6] + $switches_n[7] + $switches_n[8])/4
+let in_p50 = ($ota_p[5] + $ota_p[6] + $ota_p[7] + $ota_p[8])/4
+let in_n50 = ($ota_n[5] + $ota_n[6] + $ota_n[7] + $ota_n[8])/4
+let leak_sump_pa = sw_p + in_p
+let leak_sumn_pa = sw_n + in_n
 let leak_diff_pa = leak_sump_pa - leak_sumn_pa
-let diff_y50 = ($sump_pa[5] + $sump_pa[6] + $sump_pa[7] + $sump_pa[8])/4
-let diff_y50 = diff_y50 - ($sumn_pa[5] + $sumn_pa[6] + $sumn_pa[7] + $sumn_pa[8])/4
-let leak_diff_y50_pa = diff_y50
+let leak_diff_y50_pa = (sw_p50 + in_p50) - (sw_n50 + in_n50)
+let leak_ota_pa = (in_p + in_n)/2
+let leak_switches_pa = (sw_p + sw_n)/2
+
+* The imbalance applies to each part, and the parts add in quadrature.
+let leak_sum_pa = sqrt(leak_ota_pa^2 + leak_switches_pa^2)
 set leak_sum_pa = "$&leak_sum_pa"
 
 * C-V gain at this corner
@@ -118,11 +138,12 @@ ac lin 1 100k 100k
 let gain_mv_per_ff = 1e3*mag(v(cv_vp) - v(cv_vn))*$vs*1e-15/2e-12
 
 * offset from a stated imbalance between the two nodes
-* Most of the current is the gate tunnelling of the Miller OTA's input pair,
-* with the gate-edge junction leakage of the reset switches added at 85 C. The
-* kit's mismatch reaches it only through threshold and mobility (1 to 7%
-* between the nodes in four samples at tt and fast_hot) and draws no
-* tunnelling or junction mismatch of its own, so we state 10%.
+* The OTA's part is the gate tunnelling of its input pair, and the switches'
+* part is mostly the gate-edge junction leakage of the PMOS reset and
+* calibration-select switches at 85 C. The kit's mismatch reaches these only
+* through threshold and mobility (1 to 7% between the nodes in four samples at
+* tt and fast_hot) and draws no tunnelling or junction mismatch of its own, so
+* we state 10%.
 let leak_imbalance_pct = 10
 let tcycle = 6.666667e-6
 let q_diff = abs($leak_sum_pa)*1e-12*leak_imbalance_pct/100*tcycle
@@ -130,6 +151,8 @@ let leak_sum_offset_pct = 1e3*q_diff/$cs/gain_mv_per_ff*0.31
 let cs_ff = 1e15*$cs
 echo "leak_sump_pa = $&leak_sump_pa"
 echo "leak_sumn_pa = $&leak_sumn_pa"
+echo "leak_ota_pa = $&leak_ota_pa"
+echo "leak_switches_pa = $&leak_switches_pa"
 echo "leak_sum_pa = $&leak_sum_pa"
 echo "leak_diff_pa = $&leak_diff_pa"
 echo "leak_diff_y50_pa = $&leak_diff_y50_pa"

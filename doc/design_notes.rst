@@ -529,3 +529,134 @@ margin and ``electrode_leak``) now use node voltages only, and the analog
 configuration uses its own stand-alone bench, ``cint_alone``, with bench
 sources for the phase logic, the bias and the trim array, because a row there
 may simulate only drawn cells.
+
+Noise terms that the loop does not shape
+----------------------------------------
+
+``cint_noise`` first gave only the charge integrator's own noise (0.65
+uV/rtHz at tt), with the sample frozen in the reset phase given the bandwidth
+of the sense phase and a stand-in for Cs_cal loading v in every phase. It now
+prints each term that the loop does not shape in band as a sample a cycle,
+white over 0 to fs/2, referred to a voltage in series with the top 2 pF sense
+capacitor through the gain measured in the same deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term (uV/rtHz)
+     - How it is counted
+     - tt
+     - slow_cold
+     - fast_hot
+   * - vn_sense_uv
+     - ``.noise`` of v in the phase-2 network
+     - 0.44
+     - 0.38
+     - 0.48
+   * - vn_reset_uv
+     - ``.noise`` across the CDS capacitors in phase 1, times the offset gain
+     - 0.80
+     - 0.69
+     - 0.86
+   * - vn_summing_uv
+     - kT/C of the summing node and the electrode in phase 1, both sides
+     - 0.41
+     - 0.37
+     - 0.43
+   * - vn_integral_uv
+     - kT/Cs of the integral branch, two samples a side, two sides
+     - 1.81
+     - 1.64
+     - 1.95
+   * - vn_uv
+     - root-sum-square
+     - 2.07
+     - 1.86
+     - 2.23
+
+The loop integrator's own network (int_switches, its summing nodes and
+outputs held at vcm) now loads v, so Cs_cal takes v to vcm in phase 1 and
+hangs on the floating share node in phase 2, as it does in normal operation.
+Cs is read from that cell at the corner. A kit rppd of about 26 kOhm on a
+0.6 pF cap_cmim in the same deck goes through the same integration and
+fold-over, and its density comes out 0.996 to 0.997 of sqrt(2kT/(C fs)) at
+every corner (``noise_ktc_check``).
+
+The reset-phase sample is weighted by the whole offset gain (9.26 at tt), not
+by the gain less one. The integral branch takes v at the end of phase 3 less
+v at the end of phase 1, and the voltage frozen at the end of phase 1 is on
+Cf as well as on the CDS capacitors. In a transient of the charge integrator
+at tt, a 1 mV differential step held at the OTA input through the end of
+phase 1 and removed in the gap moved v at the end of phase 3 by -8.12 mV and
+that difference by -9.12 mV. So v in phase 3 alone carries the frozen voltage
+times the gain less one, and the difference carries the whole gain.
+
+The split between the reset and summing-node terms is still an estimate. By
+charge balance over the edge from phase 1 to phase 2 the CDS capacitor keeps
+the summing node's own sampled voltage, so that sample moves no charge
+through Cf except where the electrode joins, while the OTA's gate voltage
+counts in full. Counted that way (an E source combining the two voltages in
+one ``.noise`` of the reset phase), the two terms are 0.85 and 0.22 uV/rtHz at
+tt instead of 0.80 and 0.41, and their root-sum-square differs by 2%. The
+bench keeps the terms as printed until a transient with seeded noise settles
+the split.
+
+The integral branch's 1.8 mV rms a cycle at v sets the total. The
+specification's 1.0 uV/rtHz is missed at every corner, and it stays missed
+until the integral path samples on 0.3 pF or more.
+
+C-V gain in the offset benches
+------------------------------
+
+The offset benches converted v to sense capacitance with the nominal 0.8
+mV/fF, while the drawn core gives about 0.72 at tt, so they read offsets 10%
+low. Each now measures the gain at its corner and prints it as
+``gain_mv_per_ff``: ``electrode_leak`` from its 4 fC step (0.710 at tt),
+``cal_mismatch`` from a 10 fF capacitor at sp that is driven like the rotor
+from cycle 67 on, after the residual is read (0.709 at tt), and ``int_charge``
+and ``sum_leak`` from the AC gain of the charge integrator in the phase-2
+network (0.722 at tt, ``benches/cv_gain.spice``), run as a second circuit
+under ``.if`` in the same deck so that it adds nothing to the transient.
+
+``int_charge`` now runs 9 cycles instead of 26. The first cycle after each
+reset still carries the reset switch's charge, and from the second on the
+charge a cycle settles, so each mode is read over two cycles. On one
+mismatch sample at tt, twelve normal cycles gave 10.9 uV a cycle across Ci
+from the third cycle on and the two-cycle window 11.15 uV, and the
+calibration cycles drift by about 0.3% a cycle as y moves. The run takes 40 s
+of CPU against about 110 s. ``electrode_leak`` keeps its four cycles, because
+its drift still falls by about 10% a cycle from the first to the third, and
+ends right after the gain step is read.
+
+Leakage into the loop integrator's summing nodes
+------------------------------------------------
+
+``sum_leak`` holds sump and sumn at 0.70 V with ideal sources in each of the
+four phases of normal operation, with the floating plates held at their
+levels through 1 MOhm, and reads the current each node takes. The Miller
+OTA's inputs have sources of their own, because two parts flow in opposite
+directions: the gate tunnelling current of the OTA's 40 um2 input device takes
+8.0 pA out of each node at tt and 40.9 pA at fast_hot, and the switches put
+0.8 and 30.4 pA back, most of it the gate-edge junction leakage of the PMOS
+reset and calibration-select switches at 85 C. The net is 7.2 pA at tt and
+10.6 pA at fast_hot, but the parts do not share a mismatch, so the imbalance
+applies to each. The kit's mismatch reaches them only through threshold and
+mobility (1 to 7% between the nodes in four samples) and draws no tunnelling
+or junction mismatch of its own, so the bench states 10% of each part, in
+quadrature: 0.45% of full scale at tt and 2.9% at fast_hot, against the
+budget's 0.05%. Moving the reset and calibration switches off the summing
+node would remove the smaller part only. With y at 50 mV the two nodes
+differ by 1.9 pA at fast_hot, which acts as a small loss in the integral
+rather than an offset.
+
+The feedback pulse
+------------------
+
+The loop bench sets vfb = 0.899 V for a pulse of 1.617 us, taken as ending at
+the falling edge of phase 4. The pulsed stator floats at vfb from the end of
+phase 4 until the electrode reset takes it back to vrl in the next phase 1,
+and the force-equivalent width (the integral of the difference of the two
+stators' squared voltages over vfb squared) is 1.655 us at tt
+(``benches/params/feedback_pulse.sp``). Full scale is then 2.4% stronger than
+the bench assumes, which by itself lowers the mean at +0.5 g from 0.250 to
+0.244, close to the 0.242 that the loop gives at tt.
