@@ -9,13 +9,11 @@ namespace eval model_run {
   variable fields {label offset_ff dummy_sign intq intq_sign leak_sign electrode downstream
     noise trim accel_g shock_g shock_start shock_cycles origin settle mean seed trace}
 
-  # every term on, the charge terms at their worst sign (2)
+  # Every term is on, and the charge terms sit at their worst sign (2). The
+  # mean of 2048 bits of +-1 moves in steps of 0.098% of full scale.
   variable defaults {offset_ff 0 dummy_sign 0 intq 1 intq_sign 2 leak_sign 2 electrode 1
     downstream 1 noise 1 trim 1 accel_g 0 shock_g 0 shock_start 0 shock_cycles 0
     origin done settle 32 mean 2048 seed 1 trace 0}
-
-  # 2048 bits of +-1 resolve 0.098% of full scale
-  variable mean_bits 2048
   variable seeds 20
 
   # steps of the sensor in a phase with voltage on the electrodes
