@@ -29,11 +29,14 @@ coffset xaxis.sp offset_drive {max(abs(offset_ff), 0.001)*1f}
 
 * known step for the C-V gain, 10 fF at sp driven like the rotor from cycle 67 on
 * The residual is read by cycle 66, and the drive starts after that, so the
-* step takes no time point from the earlier cycles.
+* step takes no time point from the earlier cycles. Its twin on sn stays at
+* vrl, so both summing nodes carry the same load until then.
 .param tgain={67*tcycle + tslot + 10n}
 vgain gain_source 0 pwl(0 0.25 {tgain} 0.25 {tgain+5n} 0.65)
 rgain gain_source gain_drive 1k
 cgain xaxis.sp gain_drive 10f
+vgain_twin gain_twin 0 0.25
+cgain_twin xaxis.sn gain_twin 10f
 
 xaxis vdd 0 phi1 phi2 phi3 phi4 pgood vrl vrh vfb vcmc vcm rotor stator_top
 + stator_bottom bitstream cal_done ashcap_axis

@@ -617,6 +617,10 @@ from cycle 67 on, after the residual is read (0.709 at tt), and ``int_charge``
 and ``sum_leak`` from the AC gain of the charge integrator in the phase-2
 network (0.722 at tt, ``benches/cv_gain.spice``), run as a second circuit
 under ``.if`` in the same deck so that it adds nothing to the transient.
+The step capacitor of ``cal_mismatch`` first sat on sp alone. Static as it is
+until cycle 67, it moved the nominal residual at tt from -0.007 to -0.127 mV
+(0.22 LSB), because the two summing nodes no longer carried the same load. A
+twin on sn, held at vrl, brings it back to -0.009 mV.
 
 ``int_charge`` now runs 9 cycles instead of 26. The first cycle after each
 reset still carries the reset switch's charge, and from the second on the
