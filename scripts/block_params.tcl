@@ -11,6 +11,15 @@ set netlist [spice_deck::environment SIGNOFF_NETLIST]
 set params [dict create]
 set cpu [dict create]
 
+# The loop bench runs the model with the charge terms at their nominal values,
+# so it asks for no mismatch samples of the integral branch.
+set samples 8
+if {$argv eq "--nominal"} {
+    set samples 0
+} elseif {$argv ne ""} {
+    error "usage: block_params.tcl \[--nominal\]"
+}
+
 proc run_deck {key deck required {overrides {}} {header ""}} {
     set values [spice_deck::run $key [spice_deck::assemble [file join $::root $deck] $overrides $header] $required]
     dict set ::cpu $key [dict get $values cpu_seconds]
@@ -126,19 +135,23 @@ set values [run_deck int_charge benches/int_charge.sp $charge]
 dict set params int_q_normal_fc [dict get $values q_normal_fc]
 dict set params int_q_cal_fc [dict get $values q_cal_fc]
 keep $values {cs_ff cs_cal_ff ci_ff}
-set differences {}
-for {set seed 1} {$seed <= 8} {incr seed} {
-    set values [run_deck int_charge_seed$seed benches/int_charge.sp $charge {} [mismatch_header $seed]]
-    dict with values {
-        lappend differences [expr {$q_normal_fc - $q_cal_fc*$cs_ff/($cs_cal_ff + $cs_ff)}]
+if {$samples > 0} {
+    set differences {}
+    for {set seed 1} {$seed <= $samples} {incr seed} {
+        set values [run_deck int_charge_seed$seed benches/int_charge.sp $charge {} [mismatch_header $seed]]
+        dict with values {
+            lappend differences [expr {$q_normal_fc - $q_cal_fc*$cs_ff/($cs_cal_ff + $cs_ff)}]
+        }
     }
+    set mean [expr {[tcl::mathop::+ {*}$differences]/double($samples)}]
+    set sum 0.0
+    foreach difference $differences {
+        set sum [expr {$sum + ($difference - $mean)**2}]
+    }
+    dict set params int_q_sigma_fc [format %.6g [expr {sqrt($sum/($samples - 1.0))}]]
+} else {
+    dict set params int_q_sigma_fc 0
 }
-set mean [expr {[tcl::mathop::+ {*}$differences]/8.0}]
-set sum 0.0
-foreach difference $differences {
-    set sum [expr {$sum + ($difference - $mean)**2}]
-}
-dict set params int_q_sigma_fc [format %.6g [expr {sqrt($sum/7.0)}]]
 
 # leakage into sp and sn, and into the loop integrator's summing nodes
 set values [run_deck electrode_leak benches/electrode_leak.sp {q_diff_ff}]
@@ -169,6 +182,9 @@ if {[catch {exec git -C $root describe --always --dirty} commit]} {
     set commit unknown
 }
 set text "# written by scripts/block_params.tcl at $corner on commit $commit\n"
+if {$samples == 0} {
+    append text "# nominal block runs: int_q_sigma_fc was not measured, so only a run with the charge terms at their nominal values may read this file\n"
+}
 foreach name $order {
     set value [dict get $params $name]
     if {![regexp $spice_deck::number $value]} {
@@ -180,7 +196,11 @@ set channel [open [file join $folder params.txt] w]
 puts -nonewline $channel $text
 close $channel
 
-puts -nonewline [join [lrange [split $text \n] 1 end] \n]
+foreach line [split [string trimright $text \n] \n] {
+    if {![string match #* $line]} {
+        puts $line
+    }
+}
 dict for {key seconds} $cpu {
     puts "cpu_${key}_s = $seconds"
 }

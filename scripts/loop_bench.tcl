@@ -21,7 +21,7 @@ proc loop_main {} {
     puts "cpu_loop_s = [dict get $loop cpu_seconds]"
 
     # block runs of this corner, then the model on the loop's stimulus
-    exec tclsh $bench_root/scripts/block_params.tcl >@ stdout 2>@ stderr
+    exec tclsh $bench_root/scripts/block_params.tcl --nominal >@ stdout 2>@ stderr
     set params [file join $folder params.txt]
     if {![file readable $params]} {
         error "the block runs wrote no $params"
