@@ -53,15 +53,24 @@ cal-sweep: cosim layout
 	  --at offset_ff=-80,-40,0,40,80 > $(BUILD)/cal_sweep.log 2>&1 || status=$$?; \
 	cat $(BUILD)/cal_sweep.log; exit $$status
 
-# charge-integrator cells, drawn by one Magic script
-# Magic exits 0 even when the script stops on an error, so the GDS files are
+# charge-integrator cells, drawn by one Magic script, and their simulation
+# netlists in build/pex/ with the fingers merged by m
+# Magic exits 0 even when the script stops on an error, so every output is
 # removed first and must be there again at the end.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
 layout:
 	rm -f $(BUILD)/gds/cint_ota.gds $(BUILD)/gds/cint_switches.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-	  layout/cint.tcl < /dev/null
+	rm -f $(BUILD)/pex/cint_ota.spice $(BUILD)/pex/cint_switches.spice
+	mkdir -p $(BUILD)/pex
+	$(MAGIC) layout/cint.tcl < /dev/null
 	@for cell in cint_ota cint_switches; do \
 	  test -s $(BUILD)/gds/$$cell.gds || { echo "no $(BUILD)/gds/$$cell.gds"; exit 1; }; \
+	done
+	@for cell in cint_ota cint_switches; do \
+	  CELL=$$cell $(MAGIC) layout/extract.tcl < /dev/null > $(BUILD)/pex/$$cell.log 2>&1; \
+	  grep "^extract.tcl:" $(BUILD)/pex/$$cell.log; \
+	  test -s $(BUILD)/pex/$$cell.spice || { echo "no $(BUILD)/pex/$$cell.spice"; exit 1; }; \
 	done
 
 clean:

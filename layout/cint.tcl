@@ -516,6 +516,14 @@ proc draw_cell {name rows ports first right_side {twins {}} {quiet {}}} {
         port make $index
         incr index
     }
+
+    # inner nets, labelled so that the extracted netlist keeps the schematic's names
+    foreach net [lsort [array names label_at]] {
+        if {$net in $ports} continue
+        lassign $label_at($net) x y
+        box values [f $x] [f $y] [f $x] [f $y]
+        label $net FreeSans 1 0 0 0 c metal2
+    }
     puts "$name: [llength $pins] pins, [llength $spines] spines"
     gds write build/gds/$name.gds
 }
