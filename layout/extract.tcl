@@ -52,6 +52,9 @@ select top cell
 flatten ${cell}_flat
 load ${cell}_flat
 select top cell
+# Magic reads and writes the .ext file in the working folder.
+set root [pwd]
+cd build/pex
 extract do local
 extract no resistance
 extract all
@@ -59,7 +62,8 @@ ext2spice format ngspice
 ext2spice cthresh 0
 ext2spice subcircuit top on
 ext2spice hierarchy off
-ext2spice -o $raw
+ext2spice -o $root/$raw
+cd $root
 
 set file [open $raw]
 set text [read $file]
