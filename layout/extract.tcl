@@ -97,7 +97,7 @@ foreach line [split $text \n] {
         C {
             lassign $line name a b value
             if {[number $value] > 0} {
-                lappend capacitors [list $a $b [number $value]]
+                lappend capacitors [list {*}[lsort [list $a $b]] [number $value]]
             }
             lappend nets $a $b
         }
@@ -171,7 +171,10 @@ foreach device $mos {
         [expr {$p0 + $p(m) * [lindex $perimeter 0]}] [expr {$p1 + $p(m) * [lindex $perimeter 1]}]]
 }
 
-# write it
+# write it, sorted, because Magic's order changes from run to run
+set order [lsort $order]
+set others [lsort -index 1 $others]
+set capacitors [lsort -index 1 [lsort -index 0 $capacitors]]
 set total 0.0
 foreach capacitor $capacitors {
     set total [expr {$total + [lindex $capacitor 2]}]
