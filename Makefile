@@ -4,7 +4,7 @@ BUILD := build
 CONFIG := signoff/ashcap.toml
 LOOP_RUN := $(BUILD)/signoff/ashcap.sim.loop/spec/loop/tt
 
-.PHONY: all cosim loop test model-tests model-sweep crossed cal-sweep layout clean
+.PHONY: all cosim loop test script-tests model-sweep crossed cal-sweep layout clean
 
 all: cosim
 
@@ -22,14 +22,15 @@ loop: cosim layout
 	gnuplot -e "datafile='$(LOOP_RUN)/loop_cycles.txt'; pngfile='$(BUILD)/loop_tt.png'" scripts/loop_plot.gp
 	@echo "plot: $(BUILD)/loop_tt.png"
 
-# the model's own tests
-model-tests:
+# the scripts' own tests: deck assembly, the model's figures and its spectra
+script-tests:
 	sh scripts/install_packages.sh
+	tclsh tests/test_spice_deck.tcl
 	tclsh tests/test_model_run.tcl
 	python3 tests/test_spectra.py
 
-# the test command: the model's tests, sign-off of every configuration, then the open items
-test: cosim layout model-tests
+# the test command: the scripts' tests, sign-off of every configuration, then the open items
+test: cosim layout script-tests
 	@status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
