@@ -660,3 +660,122 @@ stators' squared voltages over vfb squared) is 1.655 us at tt
 (``benches/params/feedback_pulse.sp``). Full scale is then 2.4% stronger than
 the bench assumes, which by itself lowers the mean at +0.5 g from 0.250 to
 0.244, close to the 0.242 that the loop gives at tt.
+
+Real-number model in Icarus
+---------------------------
+
+The first model stepped the sensor with a fourth-order Runge-Kutta method, four
+steps a phase, and drew each noise sample through a task. In Icarus every real
+statement costs about half a microsecond and every task call about five, so a
+cycle took about 900 us and the offset sweep (680 runs of about 2,100 cycles)
+would have needed more than 20 minutes of CPU. The mass-spring-damper is linear
+apart from the electrostatic force, so the model now steps it exactly over each
+phase with the force held from the start of the step, draws the noise inline,
+and keeps the trim charge from one code change to the next. A cycle takes
+about 100 us, and one step a phase gives the same bit means as eight (checked
+by ``tests/test_model_run.tcl``). The bench runs its list in two Icarus
+processes.
+
+Worst sign of the integral branch's charge
+------------------------------------------
+
+The first offset sweep put the integral branch's charge error at the sign of
+the residual that calibration left, and the worst case came out smaller than
+either term alone. A charge q a cycle into Ci settles where ki v cancels q/Ci,
+that is at q/Cs of v, and v falls as the top capacitance grows, so q acts as
+-q/(Cs x gain) of sense capacitance. The worst charge has the opposite sign of
+the residual, and the model now takes it so.
+
+Offset after trim in the model
+------------------------------
+
+The model bench (``signoff sim signoff/ashcap.toml model``, block runs of the
+same corner) misses offset_trim at every corner. Each term was also run alone
+beside the search's own truncation, over nine offsets. The noise term is the
+worst calibration residual of 340 noise-only calibrations, taken through the
+loop's 0.303% of full scale per fF. Every mean moves in steps of 0.098%.
+
+.. list-table:: Worst zero-input mean after trim, % of full scale
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - slow_cold
+     - fast_hot
+   * - every term, 17 offsets, both dummy signs, 20 seeds
+     - 2.93
+     - 2.44
+     - 5.57
+   * - the search alone
+     - 0.20
+     - 0.29
+     - 0.29
+   * - integral-branch charge error, 3 sigma
+     - 1.66
+     - 1.56
+     - 1.95
+   * - summing-node leakage, 10% of each part
+     - 0.68
+     - 0.68
+     - 3.03
+   * - decision noise
+     - 0.63
+     - 0.55
+     - 0.72
+   * - dummy mismatch, 3 sigma
+     - 0.39
+     - 0.49
+     - 0.29
+   * - electrode leakage
+     - 0.20
+     - 0.29
+     - 0.20
+   * - offsets behind the charge integrator
+     - 0.20
+     - 0.29
+     - 0.29
+   * - before trim (reported)
+     - 26.3
+     - 25.9
+     - 28.9
+
+Two terms break the row, and both enter at the loop integrator's summing node,
+where the integral path weighs a charge a cycle as q/Cs. The integral branch's
+charge error (0.0062 fC at 1 sigma at tt, 0.0187 fC at 3 sigma) settles at
+3.6 mV of v, 5.0 fF of sense capacitance, and the summing-node leakage at its
+stated imbalance (0.80 pA at tt, 5.1 pA at fast_hot) adds 1.4 and 9.4 fF.
+Calibration sees both through Cs + Cs_cal, 166 times more weakly. These are the
+int_charge_mismatch row's cause and the design review's case V4, and the fix
+is the same: an integral path that samples on a much larger capacitor, and no
+leaky device on the main summing node.
+
+The search and the trim array alone leave at most 0.99, 1.00 and 0.99 LSB
+(``model_trim``, every 0.5 fF from -80 to +80 fF), because the trim block run
+gives binary weights within 0.1% at every corner (LSB 0.821 fF at tt). The
+array's weights therefore do not explain the 1.03 and 1.33 LSB that
+``make cal-sweep`` left at +40 and +80 fF on transistors.
+
+With the same block runs, the model's +0.5 g run from power-good gives 0.242,
+0.250 and 0.242 at tt, slow_cold and fast_hot, which are the transistor loop's
+figures, so the model reproduces the 2.4% strong full scale of the measured
+pulse (see the feedback pulse above). The acceleration sweep shows the same
+gain error, at most 0.018 of full scale from -2 to +2 g. After a 2 ms, 6 g
+shock at tt every 64-bit mean is back within 0.1 of full scale of zero 0.98 ms
+after the shock ends (``make model-sweep``).
+
+Quantisation noise against the linearised loop
+----------------------------------------------
+
+The stretch row ntf_match compares the model's in-band quantisation noise with
+the quasi-linear model of "Design and noise analysis of a sigma-delta
+capacitive micromachined accelerometer", Section 3.3. Over four inputs of 2^16
+bits each with electronic noise off, the model's noise below 500 Hz is 8.6,
+7.3 and 7.5 dB under the prediction at tt, slow_cold and fast_hot. The linear
+forward path is right: with the development figures its gain from the bit to
+y matched the model's own, taken from the cross-spectrum of a run at 0.37 g,
+within 1% from 1 kHz to 75 kHz (3 to 7% from 180 to 500 Hz, where 4096-bit
+segments resolve little). The difference is the quantisation error itself,
+which the quasi-linear model takes as white. In a run at 0.01 g it lay 14 to
+20 dB under its white level below 1 kHz, and one steady input gave 4.7 to 9 dB
+depending on the tones it makes (zero input gives a pure limit cycle and no
+in-band noise at all). The row stays unmet.
