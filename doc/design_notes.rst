@@ -783,3 +783,15 @@ which the quasi-linear model takes as white. In a run at 0.01 g it lay 14 to
 20 dB under its white level below 1 kHz, and one steady input gave 4.7 to 9 dB
 depending on the tones it makes (zero input gives a pure limit cycle and no
 in-band noise at all). The row stays unmet.
+
+Shorter comparator bench, not kept
+----------------------------------
+
+The comparator bench runs 600 us and then a second timing transient, about
+3.5 min of CPU at tt, nine times a sign-off with its two planted faults. A
+single 49-cycle run (a ramp of plus and minus 0.5 mV, then plus and minus
+0.1 mV, with the decision timed in its last three cycles) gave the same rows at
+tt, slow_cold and fast_hot in about 2 min. With the planted p4d_delay fault
+applied, though, that run stopped at tt with "timestep too small" on node
+ib_cmp at 313.3 us, where the long bench had read margins of -0.47 ns. A
+fault seen only as a solver stop is not a catch, so the long bench stays.

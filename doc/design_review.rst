@@ -279,12 +279,13 @@ Calibration over the trim range
 capacitor of -80, -40, 0, +40 and +80 fF at sp, driven like the rotor, and
 reads the residual at the charge integrator after cal_done. In the run of
 this change the residuals were -0.89, +0.08, -0.01, -1.03 and -1.33 LSB
-(0.23, 0.02, 0.003, 0.26 and 0.34% of full scale). Half an LSB is what the
-trim's resolution explains, so the points at +40 and +80 fF are design
-failures. The residual grows with the offset, about 1.6% of it at +80 fF,
-which points at a weight of the trim array that differs between calibration
-and normal operation rather than at a wrong decision. The cause has not been
-found, and the item is listed in ``signoff/pending``.
+(0.23, 0.02, 0.003, 0.26 and 0.34% of full scale). These were first taken
+for design failures, against half an LSB. Case V5 below answers them. A plain
+successive-approximation search truncates, so it leaves 0 to 1 LSB of the
+offset's own sign plus the decision's offset over the calibration gain (about
+0.35 LSB). The trim array's block run gives binary weights within 0.1%, and
+the model's search on them leaves at most 1.0 LSB over the whole range, so the
+array is not at fault. The model's offset sweep carries this term.
 
 Review of the loop-filter scaling
 ---------------------------------
@@ -412,3 +413,92 @@ samples first. That work is open, and int_charge_mismatch stays in
 (worst 0.83% at tt and 1.09% at fast_hot), the scaling (0.16 to 0.20% on the
 worst of two fast_hot samples, failing int_pm), and the phase-1 short (0.68%
 on one tt sample).
+
+Review of the corners, mismatch and drawn core
+----------------------------------------------
+
+The landing that closed the corners and drew the charge integrator was
+reviewed by reading its cells, benches and pending list, by a clean-clone run,
+by whole-axis runs on the extracted core and by a 25-cycle CPU profile of the
+loop deck. We worked the arithmetic of each case again before taking it, and
+all six stand. For V1, kT/C on 5.15 fF at 300 K is 0.90 mV rms a sample, and
+four samples (two a side, two sides) give 1.79 mV rms. White at one sample a
+cycle over 0 to 75 kHz that is 6.5 uV/rtHz at v, and 1.8 uV/rtHz at the input
+through the gain of 3.61. For V2, 83.7 uV rms times 9.24 is 0.77 mV at v, or
+0.78 uV/rtHz at the input. For V3, 0.72/0.8 is 0.90, so 1.09% and 0.75% read
+with the nominal gain are 1.21% and 0.83%. For V4, 1 pA for 6.667 us is
+6.7 aC, 1.28 mV on 5.2 fF, 1.78 fF at 0.72 mV/fF and 0.55% of full scale,
+against 16.7 aF and 0.005% for the same current into sp. For V5, one LSB plus
+0.35 LSB at the cap wcs LSB of 0.90 fF is 1.2 fF, 0.38% of full scale. Figures
+below come from ``signoff sim signoff/ashcap.toml BENCH --corner CORNER`` on
+the extracted core unless the README names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The integral branch's 4kT/Cs (1.8 mV rms a cycle at v) is not shaped
+       in band and was in no noise figure. It is 1.8 uV/rtHz at the input at
+       tt, against 1.0.
+     - blocks noise at every corner
+     - Counted in full now. The circuit fix (an integral path that samples
+       on 0.3 pF or more) waits for the rebuilt loop filter.
+     - ``cint_noise`` prints vn_integral_uv, 1.81, 1.64 and 1.95 at tt,
+       slow_cold and fast_hot, and adds it into vn_uv (2.07, 1.86, 2.23).
+       The noise row is in ``signoff/pending``.
+   * - V2
+     - The reset-phase sample frozen on the CDS capacitors was given the
+       sense phase's bandwidth, and a stand-in for Cs_cal loaded v.
+     - blocks noise even with V1 fixed
+     - ``.noise`` in the reset configuration, weighted by the offset gain the
+       deck measures (9.26 at tt), and the real int_switches network on v.
+       Band-limiting the reset phase waits for the rebuilt loop filter.
+     - ``cint_noise`` prints vn_sense_uv 0.44 and vn_reset_uv 0.80 at tt.
+       A kit RC in the same deck checks the fold-over arithmetic
+       (ktc_check_ratio 0.996, row noise_ktc_check).
+   * - V3
+     - Offsets in % of full scale used the nominal 0.8 mV/fF.
+     - understated offsets by 10%
+     - ``int_charge``, ``cal_mismatch`` and ``electrode_leak`` measure the
+       C-V gain in the same deck and print it as gain_mv_per_ff.
+     - 0.709 to 0.722 mV/fF at tt in those benches, and the model takes
+       cv_gain_mv_per_ff from its own block run.
+   * - V4
+     - Leakage into the loop integrator's summing nodes counts through Cs,
+       107 times the weight of the same current into sp, and no mismatch
+       row sees its imbalance.
+     - threatens offset_trim at fast_hot
+     - ``sum_leak`` prints each part of the leakage (the Miller OTA's gate
+       current and the switches' junction leakage) and the offset of a
+       stated 10% imbalance of each. Moving the switches off the node waits
+       for the rebuilt loop filter.
+     - ``sum_leak``: 0.45% of full scale at tt and 2.9% at fast_hot. The
+       model carries it, 0.68% and 3.03% alone.
+   * - V5
+     - A plain search truncates, leaving 0 to 1 LSB plus the decision's
+       offset over the calibration gain, so half an LSB was wrong and the
+       calibration sweep's 1.03 and 1.33 LSB are what the search does.
+     - the trim line of the budget rises to 0.40%
+     - Carried in the budget and in the model, which runs the real search on
+       the trim array's measured weights.
+     - ``model_trim`` (row trim_residual): 0.99, 1.00 and 0.98 LSB at tt,
+       slow_cold and fast_hot, every 0.5 fF from -80 to +80 fF. The
+       planted fault ``trim_bridge`` gives 4.2 LSB.
+   * - V6
+     - The sign-off sums about 324 CPU-min, and a 2-core CI machine could not
+       land a change.
+     - blocks landing on a 2-core machine
+     - The project's own extraction with fingers merged by ``m`` and dummies
+       dropped (``layout/extract.tcl``), 1.4 times faster on a 25-cycle
+       window with the same bits. The int_charge deck runs 9 cycles instead
+       of 26. The whole axis stays on Magic's extraction, because the
+       400-cycle loop on the merged netlist stopped in the solver at
+       fast_hot.
+     - The README's CPU table. The bar is not met, and ``cpu_budget`` is in
+       ``signoff/pending``.
