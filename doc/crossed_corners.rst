@@ -47,18 +47,18 @@ limit where the specification has none.
 Results
 -------
 
-All figures are from the schematic. The comparator, trim, ``int_loop`` and
-bias rows come from ``signoff sim signoff/crossed/ashcap_crossed.toml BENCH
---corner CORNER`` on the circuit as committed here (comparator with its
-capture window, trim array with its loaded arm latch, ``int_loop`` with its
+The comparator, trim, ``int_loop`` and bias rows are from the schematic and
+come from ``signoff sim signoff/crossed/ashcap_crossed.toml BENCH --corner
+CORNER`` on the circuits as committed here (comparator with its capture
+window, trim array with its loaded arm latch, ``int_loop`` with its
 nodesets). The comparator rows were run again at every crossing after the
-20 fF loads on set_n and reset_n and the corners in the middle of the edges
-of phi3 and phi4 went in. The trim, ``int_loop`` and bias rows were not run
-again after that change. The charge-integrator rows (ota_pm, ota_settle, noise, int_charge,
-electrode_leak) are from the earlier ``make crossed`` run, on the schematic
-with estimated wire loads, before the charge integrator was drawn. They were
-not run again on the extracted layout, and electrode_leak was then counted
-with the older device-current method.
+20 fF loads on set_n and reset_n and the corners in the middle of the edges of
+phi3 and phi4 went in. The trim, ``int_loop`` and bias rows were not run
+again after that change. The charge-integrator rows (ota_pm, ota_settle,
+noise, int_charge, electrode_leak) were run again in the same way on the
+extracted core (Magic's extraction of the drawn cint_ota and cint_switches),
+with ``cint_noise`` counting all four terms and the offset benches converting
+with the C-V gain that they measure.
 
 .. list-table::
    :header-rows: 1
@@ -75,42 +75,42 @@ with the older device-current method.
      - 1.72
      - 1.69
      - 1.97
-   * - ota_pm (55 deg), earlier run
-     - 96.3
-     - 94.3
-     - 94.2
+   * - ota_pm (55 deg), extracted
+     - 95.7
+     - 93.6
      - 93.7
-     - 93.7
-   * - ota_settle (500 ns), earlier run
-     - 134
-     - 199
-     - 184
-     - 186
-     - 188
-   * - noise (1.0 uV/rtHz), earlier run
-     - 0.68
-     - 0.53
-     - 0.72
-     - 0.62
-     - 0.63
+     - 93.1
+     - 93.2
+   * - ota_settle (500 ns), extracted
+     - 145
+     - 308
+     - 192
+     - 191
+     - 194
+   * - noise (1.0 uV/rtHz), extracted
+     - 2.23
+     - 1.73
+     - 2.38
+     - 2.06
+     - 2.07
    * - int_pm (55 deg)
      - 67.6
      - 62.2
      - 75.2
      - 68.8
      - 66.3
-   * - int_charge (0.3%), earlier run
-     - 3.0e-5
-     - 5.2e-5
-     - 3.5e-5
-     - 2.8e-5
-     - 1.3e-5
-   * - electrode_leak (0.15%), earlier run
-     - 1.1e-5
-     - 2e-10
-     - 2.6e-6
-     - 1.6e-8
-     - 5.9e-9
+   * - int_charge (0.3%), extracted
+     - 4.7e-5
+     - 5.3e-5
+     - 4.1e-5
+     - 9.0e-5
+     - 1.7e-5
+   * - electrode_leak (0.15%), extracted
+     - 1.1e-4
+     - 3.3e-5
+     - 1.1e-3
+     - 9.1e-5
+     - 2.4e-4
    * - comparator wrong, mid-rail and unheld bits (0)
      - 6, 0, 0
      - 0, 0, 0
@@ -141,6 +141,14 @@ is up before the supply reaches 90%.
 
 What failed
 -----------
+
+The noise row misses at every crossing, as it does at the locked corners,
+because the integral branch's 4kT/Cs alone is 1.50 to 2.10 uV/rtHz (design
+review V1). Its figures follow the locked corners' (1.73 at slow_cold_bcs, 2.38
+at fast_hot_wcs, where the larger Cs of the wcs capacitors is outweighed by
+the lower C-V gain of 0.65 mV/fF), and the fix is the same rebuilt integral
+path. Every other charge-integrator row holds on the extracted core, with
+ota_settle at most 308 ns (slow_cold_bcs).
 
 At fast_hot_low the comparator's preamplifier gives only 1.6 mV at the latch
 for 0.1 mV, against 28 to 30 mV at the other crossings. Its resistor-loaded
