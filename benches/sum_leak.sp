@@ -141,9 +141,9 @@ let gain_mv_per_ff = 1e3*mag(v(cv_vp) - v(cv_vn))*$vs*1e-15/2e-12
 * The OTA's part is the gate tunnelling of its input pair, and the switches'
 * part is mostly the gate-edge junction leakage of the PMOS reset and
 * calibration-select switches at 85 C. The kit's mismatch reaches these only
-* through threshold and mobility (1 to 7% between the nodes in four samples at
-* tt and fast_hot) and draws no tunnelling or junction mismatch of its own, so
-* we state 10%.
+* through threshold and mobility (the two nodes' net currents differed by 1 to
+* 7% in four samples at tt and fast_hot) and draws no tunnelling or junction
+* mismatch of its own, so we state 10%.
 let leak_imbalance_pct = 10
 let tcycle = 6.666667e-6
 let q_diff = abs($leak_sum_pa)*1e-12*leak_imbalance_pct/100*tcycle

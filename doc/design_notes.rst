@@ -628,7 +628,7 @@ charge a cycle settles, so each mode is read over two cycles. On one
 mismatch sample at tt, twelve normal cycles gave 10.9 uV a cycle across Ci
 from the third cycle on and the two-cycle window 11.15 uV, and the
 calibration cycles drift by about 0.3% a cycle as y moves. The run takes 40 s
-of CPU against about 110 s. ``electrode_leak`` keeps its four cycles, because
+of CPU against about 90 s. ``electrode_leak`` keeps its four cycles, because
 its drift still falls by about 10% a cycle from the first to the third, and
 ends right after the gain step is read.
 
@@ -645,8 +645,8 @@ directions: the gate tunnelling current of the OTA's 40 um2 input device takes
 reset and calibration-select switches at 85 C. The net is 7.2 pA at tt and
 10.6 pA at fast_hot, but the parts do not share a mismatch, so the imbalance
 applies to each. The kit's mismatch reaches them only through threshold and
-mobility (1 to 7% between the nodes in four samples) and draws no tunnelling
-or junction mismatch of its own, so the bench states 10% of each part, in
+mobility (the two nodes' net currents differed by 1 to 7% in four samples)
+and draws no tunnelling or junction mismatch of its own, so the bench states 10% of each part, in
 quadrature: 0.45% of full scale at tt and 2.9% at fast_hot, against the
 budget's 0.05%. Moving the reset and calibration switches off the summing
 node would remove the smaller part only. With y at 50 mV the two nodes
