@@ -646,9 +646,9 @@ reset and calibration-select switches at 85 C. The net is 7.2 pA at tt and
 10.6 pA at fast_hot, but the parts do not share a mismatch, so the imbalance
 applies to each. The kit's mismatch reaches them only through threshold and
 mobility (the two nodes' net currents differed by 1 to 7% in four samples)
-and draws no tunnelling or junction mismatch of its own, so the bench states 10% of each part, in
-quadrature: 0.45% of full scale at tt and 2.9% at fast_hot, against the
-budget's 0.05%. Moving the reset and calibration switches off the summing
+and draws no tunnelling or junction mismatch of its own, so the bench states
+10% of each part, in quadrature: 0.45% of full scale at tt and 2.9% at
+fast_hot, against the budget's 0.05%. Moving the reset and calibration switches off the summing
 node would remove the smaller part only. With y at 50 mV the two nodes
 differ by 1.9 pA at fast_hot, which acts as a small loss in the integral
 rather than an offset.
