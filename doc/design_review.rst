@@ -460,6 +460,10 @@ the extracted core unless the README names another run.
        deck measures (9.26 at tt), and the real int_switches network on v.
        Band-limiting the reset phase waits for the rebuilt loop filter.
      - ``cint_noise`` prints vn_sense_uv 0.44 and vn_reset_uv 0.80 at tt.
+       The review's 0.70 after the difference of phases 3 and 1 does not
+       hold: in a transient at tt, 1 mV frozen at the OTA input in phase 1
+       moved v at the end of phase 3 by -8.12 mV and the difference by
+       -9.12 mV, so the difference carries the whole offset gain.
        A kit RC in the same deck checks the fold-over arithmetic
        (ktc_check_ratio 0.996, row noise_ktc_check).
    * - V3
@@ -479,7 +483,10 @@ the extracted core unless the README names another run.
        stated 10% imbalance of each. Moving the switches off the node waits
        for the rebuilt loop filter.
      - ``sum_leak``: 0.45% of full scale at tt and 2.9% at fast_hot. The
-       model carries it, 0.68% and 3.03% alone.
+       30 pA a node at fast_hot is two opposing parts, the Miller OTA's gate
+       current (40.9 pA out) and the switches' junction leakage (30.4 pA in),
+       so moving the switches removes only the smaller part. The model
+       carries it, 0.68% and 3.03% alone.
    * - V5
      - A plain search truncates, leaving 0 to 1 LSB plus the decision's
        offset over the calibration gain, so half an LSB was wrong and the
