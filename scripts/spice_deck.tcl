@@ -114,8 +114,50 @@ proc spice_deck::assemble {bench {overrides {}} {header {}}} {
     if {![regexp -nocase {\n\s*\.control\s*\n} $deck]} {
         error "$bench has no .control block"
     }
+    append deck [kit_cells $deck $defined]
     append deck ".end\n"
     return [string map [list {$ROOT} $root] $deck]
+}
+
+# Kit standard cells that the parent cells use and the netlist does not
+# define, copied from the kit's library as signoff does for plain decks
+proc spice_deck::kit_cells {deck defined} {
+    set wanted {}
+    foreach line [split $deck \n] {
+        if {[regexp -nocase {^\s*x\S*\s.*\s(sg13g2_[a-z0-9_]+)\s*$} $line -> cell]} {
+            set cell [string tolower $cell]
+            if {$cell ni $defined && $cell ni $wanted} {
+                lappend wanted $cell
+            }
+        }
+    }
+    if {$wanted eq ""} {
+        return ""
+    }
+    set library [file join [environment PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set text {}
+    set found {}
+    set inside 0
+    foreach line [split [read_text $library] \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            set inside [expr {[string tolower $name] in $wanted}]
+            if {$inside} {
+                lappend found [string tolower $name]
+            }
+        }
+        if {$inside} {
+            append text $line\n
+            if {[regexp -nocase {^\s*\.ends} $line]} {
+                set inside 0
+            }
+        }
+    }
+    foreach cell $wanted {
+        if {$cell ni $found} {
+            error "$library has no subcircuit $cell"
+        }
+    }
+    return $text
 }
 
 # "name = number" lines of a log, after its error lines are checked
