@@ -97,6 +97,19 @@ expect "ngspice CPU time" {expr {[dict get $values cpu_seconds] >= 0}} 1
 set broken [write broken.sp "broken\nv1 a 0 1.2\nr1 a b 1k\n.control\nop\necho \"ratio = \$&ratio\"\n.endc\n.end\n"]
 expect_error "ngspice broken deck" {spice_deck::run broken [spice_deck::assemble $broken] {ratio}} {broken.log line [0-9]+: Error}
 
+# kit cells that a parent uses and the netlist lacks
+if {[info exists env(PDK_ROOT)]} {
+    expect "kit cell of a parent" {
+        set text [spice_deck::kit_cells "xout out in vdd vss sg13g2_buf_2\nxinv a b vdd vss sg13g2_inv_1\n" {sg13g2_inv_1}]
+        list [regexp -all -nocase {\.subckt\s+sg13g2_buf_2\s} $text] [regexp -all -nocase {\.subckt\s+sg13g2_inv_1\s} $text] [regexp -all -nocase {\.ends} $text]
+    } {1 0 1}
+    expect "no kit cell wanted" {spice_deck::kit_cells "xinv a b vdd vss sg13g2_inv_1\n" {sg13g2_inv_1}} {}
+    expect_error "unknown kit cell" {spice_deck::kit_cells "xq a b vdd vss sg13g2_nokit_9\n" {}} {has no subcircuit sg13g2_nokit_9}
+} else {
+    incr failed
+    puts "FAIL kit cells: PDK_ROOT is not set"
+}
+
 file delete -force $scratch
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
