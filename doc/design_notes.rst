@@ -795,3 +795,53 @@ tt, slow_cold and fast_hot in about 2 min. With the planted p4d_delay fault
 applied, though, that run stopped at tt with "timestep too small" on node
 ib_cmp at 313.3 us, where the long bench had read margins of -0.47 ns. A
 fault seen only as a solver stop is not a catch, so the long bench stays.
+
+CPU of the sign-off
+-------------------
+
+The sign-off summed about 324 CPU-min on the previous landing, against a bar
+of 150 (and 200, above which a 2-core CI machine cannot finish in 120
+minutes). Device evaluation of the kit's PSP model dominates, about 12 us for
+every transistor at every Newton iteration, so the levers are transistors,
+time points and iterations. What was tried here:
+
+1. The project's own extraction (``layout/extract.tcl``, run by ``make
+   layout``) merges the parallel fingers of the drawn cells with ``m`` and
+   drops shorted dummies. cint_ota goes from 127 fingers to 25 devices and
+   cint_switches from 82 to 47, with all of Magic's wiring capacitance. The
+   kit model scales a device by ``m`` exactly, mismatch included, while one
+   device of the total width with ``ng`` is not the same (v moved 0.25% and one
+   calibration bit flipped). Over a 25-cycle window of the loop deck at tt the
+   merged netlist gave the same 25 bits as Magic's, with v and y at the end of
+   phase 3 within 0.09 and 0.41 mV (of 36 and 399 mV), about what a 190 ns
+   instead of a 200 ns maximum step does to Magic's own netlist. The window
+   took 161 to 176 s of CPU against 247 s, 1.4 times less. On the merged
+   netlist, though, the 400-cycle loop stopped with "timestep too small" at tt
+   in cycle 25 and at slow_cold in cycle 12, on the rising edge of phase 4
+   where p4b crosses the thresholds of the p4 buffer and the electrode_reset
+   NAND inside one step. 20 fF on electrode_reset and 100 fF on p4 let the tt
+   and slow_cold runs through (41 min of CPU at tt), but the fast_hot run
+   stopped in cycle 313. ``signoff/cint.toml`` simulates the merged netlist,
+   and ``signoff/ashcap.toml`` stays on Magic's until the loop runs through on
+   it at every corner.
+2. The kit's standard cells are 146 of the 314 schematic transistors. Every
+   cell of phase_logic drives a signal that some block uses in both polarities,
+   and the trim array's latch, gates and sign inverter and the comparator's
+   output latch are all needed. Only the two output buffers of ashcap_axis can
+   go, which saves 6 transistors. Driving the trim array's sign switches from
+   t7 itself moved the zero code by 0.017 fF of either sign, cause not found,
+   so that inverter stays.
+3. Rejected time points sit on the clock edges (about 59 a cycle against 284
+   accepted in normal operation), and a deck of phase_logic alone under the
+   bench clock takes nearly as many points and iterations a cycle as the
+   whole axis. No change in the cells removed them: load changes on the phase
+   lines moved the iterations by -1.4 to +10%, and a 400 ns maximum step by 2%.
+4. The benches of the project's own rows were shortened where their figures
+   allow it. ``int_charge`` runs 9 cycles instead of 26 (40 s of CPU against
+   about 110). A 49-cycle comparator bench was not kept (see above).
+
+The loop bench now also makes its own block runs and the model run (about 4 min
+of CPU a corner), and the model bench makes its block runs with eight mismatch
+samples of the integral branch (about 15 min of CPU a corner), so the summed
+CPU grows. It is listed under ``cpu_budget`` in ``signoff/pending`` with the
+figures of the last clean-clone run in the README.
