@@ -827,8 +827,10 @@ time points and iterations. What was tried here:
 2. The kit's standard cells are 146 of the 314 schematic transistors. Every
    cell of phase_logic drives a signal that some block uses in both polarities,
    and the trim array's latch, gates and sign inverter and the comparator's
-   output latch are all needed. Only the two output buffers of ashcap_axis can
-   go, which saves 6 transistors. Driving the trim array's sign switches from
+   output latch are all needed. Only the two output buffers of ashcap_axis
+   could go, 6 transistors, and that change waits with the merged extraction,
+   because any change of the axis netlist needs the three 400-cycle loops run
+   again. Driving the trim array's sign switches from
    t7 itself moved the zero code by 0.017 fF of either sign, cause not found,
    so that inverter stays.
 3. Rejected time points sit on the clock edges (about 59 a cycle against 284
