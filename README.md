@@ -36,26 +36,26 @@ estimated wire loads). The real-number model (`model/axis_model.sv`, described
 in `doc/model.rst`) takes its parameters from block runs at the same corner,
 made inside its own bench. Unless a row says otherwise, the figures come from
 the clean-clone run of `bash .ci/run` (`signoff run signoff/ashcap.toml`) on
-commit @@commit@@. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V,
+commit 536480e. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V,
 -40 C, res and cap wcs) and fast_hot (ff, 1.32 V, 85 C, res and cap bcs).
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| typ_mean, mean of the last 256 of 400 bits at +0.5 g, extracted core | 0.25 ± 0.02 | @@mean_tt@@ | | |
-| corner_mean, extracted core | 0.25 ± 0.04 | @@mean_tt@@ | @@mean_sc@@ | @@mean_fh@@ |
-| no_clip, differential virtual-ground error, extracted core | ≤ 10 mV | @@clip_tt@@ | @@clip_sc@@ | @@clip_fh@@ |
-| power at 1.2 V, 27 C, extracted core | ≤ 0.7 mW | @@pow_tt@@ | @@pow_sc@@, no row | @@pow_fh@@, no row |
-| model_agree, model against transistors at +0.5 g | ≤ 0.02 of full scale | @@agree_tt@@ | @@agree_sc@@ | @@agree_fh@@ |
-| ota_pm, charge-integrator OTA in its CDS network, extracted | ≥ 55 deg | @@pm_tt@@ | @@pm_sc@@ | @@pm_fh@@ |
-| ota_settle, to 0.1% after the sense step, extracted | ≤ 500 ns | @@settle_tt@@ | @@settle_sc@@ | @@settle_fh@@ |
-| noise, 0 to 500 Hz, estimate from .noise with fold-over, extracted | ≤ 1.0 uV/rtHz | @@vn_tt@@ (open) | @@vn_sc@@ (open) | @@vn_fh@@ (open) |
-| int_pm, Miller OTA in the real int_switches network | ≥ 55 deg | @@ipm_tt@@ | @@ipm_sc@@ | @@ipm_fh@@ |
-| bias_start, 1 us and 1 ms supply ramps | ≤ 20 us | @@bias_tt@@ | @@bias_sc@@ | @@bias_fh@@ |
-| cal_mismatch, 8 mismatch samples at tt, extracted | ≤ 1.0% of full scale | @@calmm@@ | | |
-| offset_trim, model with block runs | ≤ 1.0% of full scale | @@ot_tt@@ (open) | @@ot_sc@@ (open) | @@ot_fh@@ (open) |
-| offset_before, model, reported | stretch | @@ob_tt@@ | @@ob_sc@@ | @@ob_fh@@ |
-| cal_cycles, model | ≤ 64 cycles | @@cc_tt@@ | @@cc_sc@@ | @@cc_fh@@ |
-| ntf_match, model against the linearised loop | stretch, ≤ 3 dB | @@ntf_tt@@ | @@ntf_sc@@ | @@ntf_fh@@ |
+| typ_mean, mean of the last 256 of 400 bits at +0.5 g, extracted core | 0.25 ± 0.02 | 0.242 | | |
+| corner_mean, extracted core | 0.25 ± 0.04 | 0.242 | 0.250 | 0.242 |
+| no_clip, differential virtual-ground error, extracted core | ≤ 10 mV | 0.47 mV | 0.34 mV | 0.68 mV |
+| power at 1.2 V, 27 C, extracted core | ≤ 0.7 mW | 0.319 mW | 0.166 mW, no row | 0.558 mW, no row |
+| model_agree, model against transistors at +0.5 g | ≤ 0.02 of full scale | 0.000 | 0.000 | 0.000 |
+| ota_pm, charge-integrator OTA in its CDS network, extracted | ≥ 55 deg | 93.2 | 92.5 | 95.1 |
+| ota_settle, to 0.1% after the sense step, extracted | ≤ 500 ns | 194 | 232 | 129 |
+| noise, 0 to 500 Hz, estimate from .noise with fold-over, extracted | ≤ 1.0 uV/rtHz | 2.07 (open) | 1.86 (open) | 2.23 (open) |
+| int_pm, Miller OTA in the real int_switches network | ≥ 55 deg | 67.5 | 66.0 | 70.6 |
+| bias_start, 1 us and 1 ms supply ramps | ≤ 20 us | 1.81, 0 | 2.52, 0 | 1.49, 0 |
+| cal_mismatch, 8 mismatch samples at tt, extracted | ≤ 1.0% of full scale | 0.07 to 0.85% over 8 samples | | |
+| offset_trim, model with block runs | ≤ 1.0% of full scale | 2.93% (open) | 2.44% (open) | 5.57% (open) |
+| offset_before, model, reported | stretch | 26.3% | 25.9% | 28.9% |
+| cal_cycles, model | ≤ 64 cycles | 60 | 60 | 60 |
+| ntf_match, model against the linearised loop | stretch, ≤ 3 dB | 8.6 dB (missed) | 7.3 dB (missed) | 7.5 dB (missed) |
 | sar_bench, sar_reset, sar_setup, sar_hold, sar_route | see the specification | not built | | |
 
 The noise row is the root-sum-square of every term that the loop does not
@@ -64,10 +64,10 @@ capacitor through the gain that `cint_noise` measures.
 
 | Noise term, uV/rtHz (`cint_noise`, extracted) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| vn_sense_uv, OTA noise in the sense phase | @@vs_tt@@ | @@vs_sc@@ | @@vs_fh@@ |
-| vn_reset_uv, OTA noise frozen on the CDS capacitors in the reset phase | @@vr_tt@@ | @@vr_sc@@ | @@vr_fh@@ |
-| vn_summing_uv, kT/C of the summing nodes | @@vsum_tt@@ | @@vsum_sc@@ | @@vsum_fh@@ |
-| vn_integral_uv, 4kT/Cs of the loop integrator's integral branch | @@vi_tt@@ | @@vi_sc@@ | @@vi_fh@@ |
+| vn_sense_uv, OTA noise in the sense phase | 0.44 | 0.38 | 0.48 |
+| vn_reset_uv, OTA noise frozen on the CDS capacitors in the reset phase | 0.80 | 0.69 | 0.86 |
+| vn_summing_uv, kT/C of the summing nodes | 0.41 | 0.37 | 0.43 |
+| vn_integral_uv, 4kT/Cs of the loop integrator's integral branch | 1.81 | 1.64 | 1.95 |
 
 The offset after trim is the worst zero-input bitstream mean of the model over
 17 input offsets from -80 to +80 fF, each with the dummy pair's 3-sigma
@@ -79,19 +79,19 @@ samples and the leakage into the loop integrator's summing nodes at a stated
 
 | Offset term alone, % of full scale (`model`) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| search and trim truncation | @@t_search_tt@@ | @@t_search_sc@@ | @@t_search_fh@@ |
-| integral-branch charge, 3 sigma | @@t_int_tt@@ | @@t_int_sc@@ | @@t_int_fh@@ |
-| summing-node leakage, 10% imbalance | @@t_leak_tt@@ | @@t_leak_sc@@ | @@t_leak_fh@@ |
-| decision noise | @@t_noise_tt@@ | @@t_noise_sc@@ | @@t_noise_fh@@ |
-| dummy mismatch, 3 sigma | @@t_dummy_tt@@ | @@t_dummy_sc@@ | @@t_dummy_fh@@ |
-| electrode leakage | @@t_el_tt@@ | @@t_el_sc@@ | @@t_el_fh@@ |
-| offsets behind the charge integrator | @@t_down_tt@@ | @@t_down_sc@@ | @@t_down_fh@@ |
+| search and trim truncation | 0.20 | 0.29 | 0.29 |
+| integral-branch charge, 3 sigma | 1.66 | 1.56 | 1.95 |
+| summing-node leakage, 10% imbalance | 0.68 | 0.68 | 3.03 |
+| decision noise | 0.63 | 0.55 | 0.72 |
+| dummy mismatch, 3 sigma | 0.39 | 0.49 | 0.29 |
+| electrode leakage | 0.20 | 0.29 | 0.20 |
+| offsets behind the charge integrator | 0.20 | 0.29 | 0.29 |
 
 Power at slow_cold and fast_hot is printed by the same loop runs and held by
 no row, because the specification states power at 1.2 V and 27 C.
 
 The analog configuration `signoff/cint.toml` passes on the drawn cells alone:
-zero DRC errors, LVS match, and ota_pm of @@cint_pm@@ deg at tt, slow_cold and
+zero DRC errors, LVS match, and ota_pm of 93.1, 93.2 and 94.1 deg at tt, slow_cold and
 fast_hot in its own bench (`cint_alone`, bench sources for the phase logic, a
 10 uA bias and the trim array's capacitance). It simulates the project's own
 extraction (`layout/extract.tcl`, run by `make layout`), which merges parallel
@@ -107,18 +107,18 @@ on the solver.
 
 | Row of the project | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| noise_ktc_check, the fold-over arithmetic on a kit RC | 0.97 to 1.03 | @@kc_tt@@ | @@kc_sc@@ | @@kc_fh@@ |
-| int_charge, integral-branch charge against the calibration branch's | ≤ 0.3% | @@ic_tt@@ | @@ic_sc@@ | @@ic_fh@@ |
-| int_charge_mismatch, 8 samples at tt and fast_hot | ≤ 0.3% | worst @@icm_tt@@ (open) | | worst @@icm_fh@@ (open) |
-| electrode_leak, 8 samples at fast_hot, extracted | ≤ 0.15% | @@el_tt@@ | @@el_sc@@ | @@el_fh@@, worst sample @@elm@@ |
-| trim_residual, the model's search on the trim block run, noise off | ≤ 1.5 LSB | @@tr_tt@@ | @@tr_sc@@ | @@tr_fh@@ |
-| loop_points, accepted time points a cycle | ≤ 300 | @@lp_tt@@ | @@lp_sc@@ | @@lp_fh@@ |
-| loop_iterations, Newton iterations a point | ≤ 4 | @@li_tt@@ (open) | @@li_sc@@ (open) | @@li_fh@@ (open) |
-| midrail_bits, bits between 10 and 90% of vdd | 0 | @@mb_tt@@ | @@mb_sc@@ | @@mb_fh@@ |
-| bit_errors, bit against the stator pulsed | 0 | @@be_tt@@ | @@be_sc@@ | @@be_fh@@ |
-| clamp_share, clamp charge against the integral branch's at full scale | ≤ 1% | @@cs_tt@@ | @@cs_sc@@ | @@cs_fh@@ |
-| comparator_bits, comparator_midrail, comparator_held at plus and minus 0.1 mV | 0 | @@cb_tt@@ | @@cb_sc@@ | @@cb_fh@@ |
-| comparator_margin, p4d after the decision | ≥ 0.5 ns | @@cm_tt@@ | @@cm_sc@@ | @@cm_fh@@ |
+| noise_ktc_check, the fold-over arithmetic on a kit RC | 0.97 to 1.03 | 0.997 | 0.997 | 0.996 |
+| int_charge, integral-branch charge against the calibration branch's | ≤ 0.3% | 1.0e-04% | 6.1e-06% | 1.8e-04% |
+| int_charge_mismatch, 8 samples at tt and fast_hot | ≤ 0.3% | worst 1.17% (open) | | worst 1.51% (open) |
+| electrode_leak, 8 samples at fast_hot, extracted | ≤ 0.15% | 1.4e-04% | 3.8e-05% | 8.5e-04%, worst sample 0.099% |
+| trim_residual, the model's search on the trim block run, noise off | ≤ 1.5 LSB | 0.99 | 1.00 | 0.98 |
+| loop_points, accepted time points a cycle | ≤ 300 | 280 | 268 | 285 |
+| loop_iterations, Newton iterations a point | ≤ 4 | 5.12 (open) | 5.40 (open) | 5.08 (open) |
+| midrail_bits, bits between 10 and 90% of vdd | 0 | 0 | 0 | 0 |
+| bit_errors, bit against the stator pulsed | 0 | 0 | 0 | 0 |
+| clamp_share, clamp charge against the integral branch's at full scale | ≤ 1% | 0.0015% | 6.1e-07% | 0.33% |
+| comparator_bits, comparator_midrail, comparator_held at plus and minus 0.1 mV | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| comparator_margin, p4d after the decision | ≥ 0.5 ns | 2.48 | 5.25 | 1.32 |
 
 Three planted circuit faults are patches that the sign-off applies to a copy.
 `tests/cases/fault_trim_bridge.patch` draws the trim array's bridge capacitor
@@ -135,13 +135,13 @@ Other block figures (same run unless named).
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| C-V gain in mV/fF (`cint_noise`) | @@cv_tt@@ | @@cv_sc@@ | @@cv_fh@@ |
-| loop coefficients kp, a, ki (`int_loop`) | @@co_tt@@ | @@co_sc@@ | @@co_fh@@ |
-| calibration gain over six cycles (`int_loop`) | @@cg_tt@@ | @@cg_sc@@ | @@cg_fh@@ |
+| C-V gain in mV/fF (`cint_noise`) | 0.722 | 0.672 | 0.772 |
+| loop coefficients kp, a, ki (`int_loop`) | +1.994, +0.851, +0.0205 | +1.994, +0.851, +0.0204 | +1.992, +0.852, +0.0208 |
+| calibration gain over six cycles (`int_loop`) | 22.2 | 22.2 | 22.2 |
 | feedback pulse, force-equivalent width (model block run) | 1.655 us | 1.655 us | 1.658 us |
 | leakage into each loop-integrator summing node, net (`sum_leak`, `signoff sim`) | 7.2 pA | 7.4 pA | 10.6 pA |
-| comparator decision time for 0.1 mV (`comparator`) | @@cd_tt@@ | @@cd_sc@@ | @@cd_fh@@ |
-| charge-integrator OTA tail drain-source voltage (`cint_loop`, extracted) | @@tail_tt@@ | @@tail_sc@@ | @@tail_fh@@ |
+| comparator decision time for 0.1 mV (`comparator`) | 1.24 ns | 1.43 ns | 1.03 ns |
+| charge-integrator OTA tail drain-source voltage (`cint_loop`, extracted) | 417 mV | 246 mV | 590 mV |
 
 The measured feedback pulse is 1.655 us, not the 1.617 us that the loop bench
 assumed when it set vfb = 0.899 V, so full scale is 2.4% strong and the
@@ -170,7 +170,33 @@ in the tables above.
 
 ### CPU
 
-@@cpu@@
+The CPU of each bench taken alone at tt, one thread, by the process times of
+`/usr/bin/time` or of the bench's own runs, is below with the runs that one
+sign-off makes. The loop's own figure is from the clean-clone run, where it
+shared the machine.
+
+| Bench | CPU a run | Runs a sign-off | CPU summed |
+|---|---|---|---|
+| loop, 400 cycles on Magic's extraction, then nominal block runs and the model | 3,457 to 3,524 s for the loop, then 290 to 321 s of block runs | 3 | 190 min |
+| cal_mismatch, one sample | 650 s | 8 | 87 min |
+| model, block runs with 8 integral-branch samples and the model | 864 to 913 s | 3 | 45 min |
+| comparator | 205 s | 3, and 6 more for the two comparator faults | 31 min |
+| int_charge | 40 to 47 s | 19 | 14 min |
+| electrode_leak | 64 s | 11 | 12 min |
+| int_loop | 218 s | 3 | 11 min |
+| cint_settle | 120 s | 3 | 6 min |
+| model_trim | 15 s | 3, and 3 more for its fault | 1.5 min |
+| cint_noise, cint_loop, bias_start | 25, 15 and 3 s | 3, 3 and 6 | 2 min |
+
+Summed, one sign-off is about 390 CPU-min, against the bar of 150 and
+the 200 above which a 2-core CI machine cannot finish inside its 120 minutes.
+The clean-clone `bash .ci/run` took @@ciwall@@ of wall time on this 8-core
+machine, while other simulations shared it for most of the run. The bar is
+not met (`cpu_budget` in `signoff/pending`, and the design notes list what was
+tried). The largest lever left is the merged extraction in the whole-axis
+benches, about 1.4 times less CPU a cycle, which waits until the 400-cycle loop
+runs through on it at every corner. Each bench's `minutes` is about three
+times its CPU alone, and the loop's allows for the block runs after it.
 
 ### Open items
 
