@@ -190,8 +190,14 @@ shared the machine.
 
 Summed, one sign-off is about 390 CPU-min, against the bar of 150 and
 the 200 above which a 2-core CI machine cannot finish inside its 120 minutes.
-The clean-clone `bash .ci/run` took @@ciwall@@ of wall time on this 8-core
-machine, while other simulations shared it for most of the run. The bar is
+The clean-clone `bash .ci/run` of 536480e took 5,249 s (87 min) of wall time
+on this 8-core machine, while other simulations shared it for most of the run.
+In that run `signoff/ashcap.toml` ended SIGNOFF OPEN, with every failure on the
+pending list, but `signoff/cint.toml` ended SIGNOFF ERROR, because its output
+folder held files that a run killed shortly before had written into the same
+path, so `.ci/run` exited 2. `signoff run signoff/cint.toml` run again in that
+clone, with the stale folder removed, ended SIGNOFF PASS. A whole `.ci/run`
+that ends green in one go was not run again on this tree. The bar is
 not met (`cpu_budget` in `signoff/pending`, and the design notes list what was
 tried). The largest lever left is the merged extraction in the whole-axis
 benches, about 1.4 times less CPU a cycle, which waits until the 400-cycle loop
