@@ -229,7 +229,7 @@ bench, reset test and flow, and the logic fault are not built yet.
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | analog and logic supply; power counts vdd only |
 | phi1 to phi4 | in | vdd | four non-overlapping phases, 1.667 us slots with 20 ns gaps |
-| pgood | in | vdd | power-good; rising starts calibration, falling resets the search |
+| pgood | in | vdd | power-good; must rise after a rising phi1 edge while low (that edge clears the search; low from time zero without one, a simulation never calibrates); rising then starts calibration, falling resets the search |
 | vrl, vrh | in | 0.25 V, 0.65 V | sense reference, vs = 0.40 V |
 | vfb | in | about 0.9 V | feedback pulse level, set for full scale of ±2 g |
 | vcmc | in | 0.35 V | charge integrator input and output common mode |
