@@ -196,10 +196,13 @@ In that run `signoff/ashcap.toml` ended SIGNOFF OPEN, with every failure on the
 pending list, but `signoff/cint.toml` ended SIGNOFF ERROR, because its output
 folder held files that a run killed shortly before had written into the same
 path, so `.ci/run` exited 2. `signoff run signoff/cint.toml` run again in that
-clone, with the stale folder removed, ended SIGNOFF PASS. A whole `.ci/run`
-that ends green in one go was not run again on this tree. The bar is
-not met (`cpu_budget` in `signoff/pending`, and the design notes list what was
-tried). The largest lever left is the merged extraction in the whole-axis
+clone, with the stale folder removed, ended SIGNOFF PASS. The clean-clone
+`bash .ci/run` of 54d94aa, which differs from 536480e only in documents and
+the pending list's text, ran alone on this machine and ended green in one go
+in 2,741 s (46 min) of wall time: SIGNOFF OPEN for `signoff/ashcap.toml` with
+every failure on the pending list, SIGNOFF PASS for `signoff/cint.toml`.
+The bar is not met (`cpu_budget` in `signoff/pending`, and the design notes
+list what was tried). The largest lever left is the merged extraction in the whole-axis
 benches, about 1.4 times less CPU a cycle, which waits until the 400-cycle loop
 runs through on it at every corner. Each bench's `minutes` is about three
 times its CPU alone, and the loop's allows for the block runs after it.
